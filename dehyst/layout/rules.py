@@ -1,0 +1,143 @@
+# ------------------------------------------------------------------------------
+# rules.py   design-rule table read from the kit's rule values
+# ------------------------------------------------------------------------------
+
+import json
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
+
+
+class RuleError(Exception):
+    pass
+
+
+# ==============================================================================
+# Rule names used by the generator
+# ==============================================================================
+
+# name in the layout rules         meaning
+RULES = {
+    "Act.a":  "Activ width",
+    "Act.b":  "Activ space",
+    "Gat.a":  "GatPoly width",
+    "Gat.b":  "GatPoly space",
+    "Gat.c":  "GatPoly extension over Activ",
+    "Gat.d":  "GatPoly space to Activ",
+    "Cnt.a":  "Cont size",
+    "Cnt.b":  "Cont space",
+    "Cnt.c":  "Activ enclosure of Cont",
+    "Cnt.d":  "GatPoly enclosure of Cont",
+    "Cnt.e":  "Cont on GatPoly space to Activ",
+    "Cnt.f":  "Cont on Activ space to GatPoly",
+    "M1.a":   "Metal1 width",
+    "M1.b":   "Metal1 space",
+    "M1.c1":  "Metal1 end enclosure of Cont",
+    "M1.d":   "Metal1 area",
+    "Gat.e":  "GatPoly area",
+    "Cnt.g1": "pSD space to Cont on n+ Activ",
+    "Cnt.g2": "pSD overlap of Cont on p+ Activ",
+    "pSD.i":  "pSD enclosure of PFET gate",
+    "pSD.j":  "pSD space to NFET gate",
+}
+
+
+def kit_root(kit=KIT):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuleError("PDK_ROOT is not set")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise RuleError(f"kit {kit} is not under PDK_ROOT ({pdk_root})")
+    return root
+
+
+def deck_name(rule):
+    # The rule file spells Gat.b as Gat_b.
+    return rule.replace(".", "_")
+
+
+def read_rule_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"rule file {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+        values = data["drc_rules"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise RuleError(f"rule file {path} is garbled: {error}") from None
+    if not isinstance(values, dict):
+        raise RuleError(f"rule file {path} is garbled: drc_rules is not a table")
+    return values
+
+
+class Rules:
+    """Rule values in um, looked up by the layout rules' names."""
+
+    def __init__(self, kit=KIT, path=None, names=RULES):
+        self.kit = kit
+        self.path = Path(path) if path else kit_root(kit) / RULE_FILE
+        values = read_rule_file(self.path)
+        self.values = {}
+        for rule in names:
+            key = deck_name(rule)
+            if key not in values:
+                raise RuleError(f"rule {rule} ({key}) is missing from {self.path}")
+            value = values[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise RuleError(f"rule {rule} ({key}) in {self.path} is not a number: {value!r}")
+            self.values[rule] = float(value)
+
+    def __getitem__(self, rule):
+        try:
+            return self.values[rule]
+        except KeyError:
+            raise RuleError(f"rule {rule} is not in the rule table") from None
+
+
+# ==============================================================================
+# Layers
+# ==============================================================================
+
+LAYERS = {
+    "Activ":      "Activ.drawing",
+    "GatPoly":    "GatPoly.drawing",
+    "Cont":       "Cont.drawing",
+    "Metal1":     "Metal1.drawing",
+    "Metal1.pin": "Metal1.pin",
+    "Metal1.text": "Metal1.text",
+    "pSD":        "pSD.drawing",
+    "NWell":      "NWell.drawing",
+    "prBoundary": "prBoundary.boundary",
+}
+
+
+def read_layers(kit=KIT, path=None):
+    """GDS layer and datatype of each layer, from the kit's layer properties."""
+    import xml.etree.ElementTree as ElementTree
+
+    path = Path(path) if path else kit_root(kit) / LAYER_FILE
+    if not path.is_file():
+        raise RuleError(f"layer file {path} is missing")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise RuleError(f"layer file {path} is garbled: {error}") from None
+    sources = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source:
+            sources[name] = source
+    layers = {}
+    for short, name in LAYERS.items():
+        if name not in sources:
+            raise RuleError(f"layer {name} is missing from {path}")
+        try:
+            layer, datatype = (int(part) for part in sources[name].split("@")[0].split("/"))
+        except ValueError:
+            raise RuleError(f"layer {name} in {path} is garbled: {sources[name]!r}") from None
+        layers[short] = (layer, datatype)
+    return layers

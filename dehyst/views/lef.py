@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# lef.py   LEF abstract written from a cell's GDS
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from dehyst.layout.cell import RAILS
+from dehyst.layout.generator import load_cell
+from dehyst.layout.rules import read_layers
+from dehyst.layout.template import SITE_NAME
+
+
+class LefError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def rectangles(region, dbu):
+    """Rectangles that tile a merged Metal1 region, in um, sorted."""
+    boxes = []
+    for polygon in region.each_merged():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if piece.area() != box.area():
+                raise LefError(f"Metal1 piece {piece} is not rectilinear")
+            boxes.append(tuple(round(value * dbu, 4) for value in (box.left, box.bottom, box.right, box.top)))
+    return sorted(boxes)
+
+
+def read_cell(gds, name):
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds} can't be read: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{gds} has no cell {name}")
+    return layout, cell
+
+
+def abstract(gds, name, directions):
+    layers = read_layers()
+    layout, cell = read_cell(gds, name)
+    dbu = layout.dbu
+
+    def region(key):
+        index = layout.find_layer(*layers[key])
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+    boundary = region("prBoundary").bbox()
+    if boundary.empty():
+        raise LefError(f"{name} has no prBoundary")
+    metal = region("Metal1").merged()
+    pins = region("Metal1.pin")
+
+    text_index = layout.find_layer(*layers["Metal1.text"])
+    labels = {}
+    if text_index is not None:
+        for shape in cell.shapes(text_index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text_string, []).append(shape.text.trans.disp)
+
+    ports = {}
+    for net in directions:
+        points = labels.get(net)
+        if not points:
+            raise LefError(f"{name} has no label for pin {net}")
+        shapes = db.Region()
+        for point in points:
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if (pins & probe).is_empty():
+                raise LefError(f"{name}: label {net} is not on a Metal1 pin shape")
+            shapes += metal.interacting(probe)
+        ports[net] = shapes.merged()
+
+    taken = db.Region()
+    for shapes in ports.values():
+        if not (taken & shapes).is_empty():
+            raise LefError(f"{name}: two pins share one piece of Metal1")
+        taken += shapes
+    obstruction = metal - taken
+
+    width = boundary.width() * dbu
+    height = boundary.height() * dbu
+    lines = [
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {number(width)} BY {number(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {SITE_NAME} ;",
+    ]
+    for net, direction in directions.items():
+        lines.append(f"  PIN {net}")
+        lines.append(f"    DIRECTION {direction} ;")
+        if net == "VDD":
+            lines += ["    USE POWER ;", "    SHAPE ABUTMENT ;"]
+        elif net == "VSS":
+            lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines.append("    USE SIGNAL ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        for box in rectangles(ports[net], dbu):
+            lines.append("        RECT " + " ".join(number(value) for value in box) + " ;")
+        lines += ["    END", f"  END {net}"]
+    if not obstruction.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        for box in rectangles(obstruction, dbu):
+            lines.append("      RECT " + " ".join(number(value) for value in box) + " ;")
+        lines.append("  END")
+    lines.append(f"END {name}")
+    return lines
+
+
+def write(name, gds, out):
+    cell = load_cell(name)
+    directions = {}
+    for port in cell.ports:
+        if port in RAILS:
+            directions[port] = "INOUT"
+        elif port in cell.inputs:
+            directions[port] = "INPUT"
+        else:
+            directions[port] = "OUTPUT"
+    body = abstract(gds, name, directions)
+    header = [
+        f"# {name}.lef written by dehyst/views/lef.py from the cell's GDS; do not edit",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+    ]
+    Path(out).write_text("\n".join(header + body + ["", "END LIBRARY", ""]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write a cell's LEF abstract from its GDS")
+    parser.add_argument("cell")
+    parser.add_argument("gds")
+    parser.add_argument("out")
+    args = parser.parse_args(argv)
+    try:
+        write(args.cell, args.gds, args.out)
+    except LefError as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
