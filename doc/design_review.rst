@@ -2,14 +2,14 @@
 dehyst design review
 ====================
 
-Every dehyst cell starts with the feedback Schmitt stage of the dehyst
-architecture (Section 2), with every body tied to its rail. Buffers add an
+Every dehyst cell but dh_adjbuf_1 starts with the feedback Schmitt stage of
+the dehyst architecture (Section 2), with every body tied to its rail. Buffers add an
 inverter, delay and hold cells chain further Schmitt stages, and the two-input
 gates put a second input on each stack of the stage. The findings against this
 design are kept below with their severity, the fix or the reason for none, the
 test or run that covers each, and its state. A step is one of the order of work
 in the dehyst architecture, Section 12. Step 1 (rule table, row template,
-generator, dh_stbuf_1 through layout and sign-off, with F3) is being built.
+generator, dh_stbuf_1 through layout and sign-off, with F3) is built.
 
 
 1. Findings of the plan's design review
@@ -83,7 +83,7 @@ work started.
        its minimum.
      - tests/test_layout.py (a Cont to Cont gap equal to Cnt.b in the built
        cell) and the F3 [[fault]] with tests/faults/f3_cnt_space.patch, which
-       the kit DRC must flag
+       the faults check of every signoff run plants and the kit DRC flags
      - covered, step 1
    * - DR7
      - high
@@ -103,9 +103,10 @@ work started.
        partial make targets, step 1 times the abutment check, and signoff run
        has 28 minutes of the CI budget. R2-2 moves the single bench run into
        make.
-     - CI stage times, measured in .ci/run and reported in the closing note
-       of step 1
-     - open, step 1
+     - the stage times that .ci/run prints (install, unit tests, build,
+       signoff run) and the time of ``signoff run --only abutment``, which
+       batches its junctions into one DRC run
+     - measured in step 1, kept open until the benches exist (steps 2 and 5)
    * - DR9
      - medium
      - With the output node counted, every cell's least critical charge ties

@@ -11,18 +11,17 @@ import gdstk
 from dehyst.layout.cell import RAILS
 from dehyst.layout.devices import EPSILON, DeviceRules, Rect
 from dehyst.layout.rules import Rules, read_layers
-from dehyst.layout.template import HEIGHT, RAIL_HALF, Template
+from dehyst.layout.template import HEIGHT, Template
 
 ROWS = ("p", "n")
-NOMINAL_GRID = 0.005
 
 
 class LayoutError(Exception):
     pass
 
 
-def snap(value):
-    return round(round(value / NOMINAL_GRID) * NOMINAL_GRID, 4)
+def snap(value, grid):
+    return round(round(value / grid) * grid, 4)
 
 
 def load_cell(name):
@@ -243,8 +242,6 @@ class Generator:
         centre = (middle[0] + middle[1]) / 2
         pad = d.pad / 2
         half = d.contact / 2
-        n_islands = self.row_islands["n"]
-        p_islands = self.row_islands["p"]
 
         for index, placed in enumerate(self.placed):
             column = placed.column
@@ -378,7 +375,7 @@ class Generator:
                 x = max(x, self.placed[earlier].x + self.step(earlier, index))
             if placed.pin:
                 x = self.template.on_pin_grid(x - EPSILON)
-            placed.x = snap(x)
+            placed.x = snap(x, self.rules["grid"])
         span = max(placed.x + self.edge_reach(index)[1] for index, placed in enumerate(self.placed))
         self.width = self.template.width(span)
 
@@ -468,8 +465,9 @@ class Generator:
                     box = (placed.x + rect.dx0, rect.y0, placed.x + rect.dx1, rect.y1)
                     boxes.append(("Metal1.pin",) + box)
                     labels.append((placed.pin, placed.x, (rect.y0 + rect.y1) / 2))
-        self.boxes = [(layer,) + tuple(snap(value) for value in box) for layer, *box in boxes]
-        self.labels = [(text, snap(x), snap(y)) for text, x, y in labels]
+        grid = self.rules["grid"]
+        self.boxes = [(layer,) + tuple(snap(value, grid) for value in box) for layer, *box in boxes]
+        self.labels = [(text, snap(x, grid), snap(y, grid)) for text, x, y in labels]
         return self
 
     def library(self):

@@ -12,8 +12,7 @@ class MeasureError(Exception):
     pass
 
 
-def shapes_on(gds, cell_name, layer):
-    """Merged shapes of one layer in a cell, in a 1 nm grid."""
+def read_cell(gds, cell_name):
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -22,6 +21,12 @@ def shapes_on(gds, cell_name, layer):
     cell = layout.cell(cell_name)
     if cell is None:
         raise MeasureError(f"{gds} has no cell {cell_name}")
+    return layout, cell
+
+
+def shapes_on(gds, cell_name, layer):
+    """Merged shapes of one layer in a cell, in a 1 nm grid."""
+    layout, cell = read_cell(gds, cell_name)
     index = layout.find_layer(*layer)
     if index is None:
         raise MeasureError(f"{gds} has no shapes on layer {layer[0]}/{layer[1]}")

@@ -21,6 +21,7 @@ class RuleError(Exception):
 
 # name in the layout rules         meaning
 RULES = {
+    "grid":   "manufacturing grid",
     "Act.a":  "Activ width",
     "Act.b":  "Activ space",
     "Gat.a":  "GatPoly width",

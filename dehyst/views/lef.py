@@ -10,6 +10,7 @@ import klayout.db as db
 
 from dehyst.layout.cell import RAILS
 from dehyst.layout.generator import load_cell
+from dehyst.layout.measure import MeasureError, read_cell
 from dehyst.layout.rules import read_layers
 from dehyst.layout.template import SITE_NAME
 
@@ -34,21 +35,12 @@ def rectangles(region, dbu):
     return sorted(boxes)
 
 
-def read_cell(gds, name):
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds} can't be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"{gds} has no cell {name}")
-    return layout, cell
-
-
 def abstract(gds, name, directions):
     layers = read_layers()
-    layout, cell = read_cell(gds, name)
+    try:
+        layout, cell = read_cell(gds, name)
+    except MeasureError as error:
+        raise LefError(str(error)) from None
     dbu = layout.dbu
 
     def region(key):
