@@ -9,6 +9,7 @@ from dehyst.layout.cell import Cell, cut, diff, gate, pin
 # ==============================================================================
 
 cell = Cell("dh_stbuf_1", ports=["A", "X", "VDD", "VSS"])
+cell.functions = {"X": "A"}
 
 # feedback Schmitt stage, A to n1
 cell.pmos("P1", "pmid", "A", "VDD", w=1.12, l=0.13)

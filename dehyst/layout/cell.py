@@ -62,6 +62,8 @@ class Cell:
     devices: dict = field(default_factory=dict)
     sticks: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
+    functions: dict = field(default_factory=dict)
+    settings: list = field(default_factory=list)
 
     def pmos(self, name, drain, gate, source, w, l):
         self.devices[name] = Device(name, "pmos", drain, gate, source, w, l)
@@ -76,3 +78,7 @@ class Cell:
     @property
     def outputs(self):
         return [port for port in self.ports if port not in RAILS and port not in self.inputs]
+
+    @property
+    def data_inputs(self):
+        return [port for port in self.inputs if port not in self.settings]
