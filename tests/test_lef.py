@@ -56,11 +56,11 @@ def test_label_off_the_pin_shape_fails(stbuf_gds, tmp_path):
 
 
 def test_missing_or_garbled_gds_fails(tmp_path):
-    with pytest.raises(LefError):
+    with pytest.raises(LefError, match=r"none\.gds can't be read"):
         abstract(tmp_path / "none.gds", "dh_stbuf_1", DIRECTIONS)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02")
-    with pytest.raises(LefError):
+    with pytest.raises(LefError, match=r"garbled\.gds can't be read"):
         abstract(garbled, "dh_stbuf_1", DIRECTIONS)
 
 

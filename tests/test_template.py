@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from dehyst.layout import template as row
-from dehyst.layout.rules import Rules, kit_root, read_layers
+from dehyst.layout.rules import RuleError, Rules, kit_root, read_layers
 from dehyst.layout.template import Template
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -109,3 +109,23 @@ def test_pin_grid(template):
     assert template.on_pin_grid(0.48) == pytest.approx(0.48)
     assert template.on_pin_grid(0.481) == pytest.approx(0.96)
     assert template.on_pin_grid(0.0) == pytest.approx(0.48)
+
+
+def test_tap_contacts_of_odd_size_keep_their_size_on_the_grid():
+    rules = Rules()
+    grid = rules["grid"]
+    rules.values["Cnt.a"] += grid
+    contacts = Template(rules).tap_contacts(2 * row.SITE_WIDTH)
+    assert len(contacts) == 4
+    for box in contacts:
+        steps = [value / grid for value in (box.x0, box.y0, box.x1, box.y1)]
+        assert all(step == pytest.approx(round(step), abs=1e-6) for step in steps)
+        assert box.x1 - box.x0 == pytest.approx(rules["Cnt.a"], abs=1e-9)
+        assert box.y1 - box.y0 == pytest.approx(rules["Cnt.a"], abs=1e-9)
+
+
+def test_tap_contacts_off_the_grid_stop():
+    rules = Rules()
+    rules.values["Cnt.a"] += rules["grid"] / 2
+    with pytest.raises(RuleError, match=r"rule Cnt\.a of .* um is off the 0\.005 um grid"):
+        Template(rules).tap_contacts(row.SITE_WIDTH)

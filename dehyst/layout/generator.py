@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 import gdstk
 
 from dehyst.layout.cell import RAILS
-from dehyst.layout.devices import EPSILON, DeviceRules, Rect
-from dehyst.layout.rules import Rules, read_layers
+from dehyst.layout.devices import DeviceRules, Rect, centred, grid_units
+from dehyst.layout.rules import RuleError, Rules, read_layers
 from dehyst.layout.template import HEIGHT, Template
 
 ROWS = ("p", "n")
@@ -18,10 +18,6 @@ ROWS = ("p", "n")
 
 class LayoutError(Exception):
     pass
-
-
-def snap(value, grid):
-    return round(round(value / grid) * grid, 4)
 
 
 def load_cell(name):
@@ -32,15 +28,15 @@ def load_cell(name):
 class Island:
     row: str
     columns: list
-    y0: float = 0.0
-    y1: float = 0.0
+    y0: int = 0
+    y1: int = 0
 
 
 @dataclass
 class Placed:
     column: object
     rects: list = field(default_factory=list)
-    x: float = 0.0
+    x: int = 0
     pin: object = None
 
 
@@ -52,7 +48,29 @@ class Generator:
         self.layers = layers or read_layers()
         self.template = Template(self.rules)
         self.d = DeviceRules(self.rules)
+        self.grid = self.d.grid
+        self.height = self.units(HEIGHT, "cell height")
         self.placed = [Placed(column) for column in cell.sticks]
+
+    # ==========================================================================
+    # Grid units
+    # ==========================================================================
+
+    # Geometry is held in whole grid steps and turned into um only for the
+    # GDS, so a shape keeps its drawn size wherever it lands and every
+    # comparison is exact.
+
+    def units(self, value, name):
+        return grid_units(value, self.grid, name)
+
+    def um(self, steps):
+        return round(steps * self.grid, 6)
+
+    def size(self, device, name):
+        try:
+            return self.units(getattr(device, name), f"{self.cell.name}: {device.name} {name.upper()}")
+        except RuleError as error:
+            raise LayoutError(str(error)) from None
 
     # ==========================================================================
     # Rows: islands, nets and device bands
@@ -129,10 +147,11 @@ class Generator:
 
     def island_widths(self, island):
         row = island.row
-        widths = {self.device(getattr(self.placed[index].column, row), row).w
+        widths = {self.size(self.device(getattr(self.placed[index].column, row), row), "w")
                   for index in island.columns if self.placed[index].column.kind == "gate"}
         if len(widths) != 1:
-            raise LayoutError(f"{self.cell.name}: {row} island needs one device width, has {sorted(widths)}")
+            shown = sorted(self.um(width) for width in widths)
+            raise LayoutError(f"{self.cell.name}: {row} island needs one device width, has {shown}")
         return widths.pop()
 
     # ==========================================================================
@@ -150,9 +169,9 @@ class Generator:
                 widths[id(island)] = self.island_widths(island)
 
         # N devices sit against the gap, as do P devices
-        n_top = self.template.n_band_bottom + max(
+        n_top = self.units(self.template.n_band_bottom, "N band bottom") + max(
             widths[id(island)] for island in self.row_islands["n"])
-        p_bottom = self.template.p_band_top - max(
+        p_bottom = self.units(self.template.p_band_top, "P band top") - max(
             widths[id(island)] for island in self.row_islands["p"])
         for island in self.row_islands["n"]:
             island.y0, island.y1 = n_top - widths[id(island)], n_top
@@ -178,22 +197,28 @@ class Generator:
         p_strap_bottom = min(span[0] for span in straps["p"].values())
         n_strap_bottom = min(span[0] for span in straps["n"].values())
         p_strap_top = max(span[1] for span in straps["p"].values())
-        if n_strap_bottom < self.template.n_strap_floor - EPSILON:
+        if n_strap_bottom < self.units(self.template.n_strap_floor, "N strap floor"):
             raise LayoutError(f"{self.cell.name}: N strap too near the VSS rail")
-        if p_strap_top > self.template.p_strap_ceiling + EPSILON:
+        if p_strap_top > self.units(self.template.p_strap_ceiling, "P strap ceiling"):
             raise LayoutError(f"{self.cell.name}: P strap too near the VDD rail")
 
+        # an odd spare step goes above the middle track, whose lower gap is checked
         width, space = self.d.metal_width, self.d.metal_space
         lower0 = n_strap_top + space
         upper1 = p_strap_bottom - space
-        middle0 = (lower0 + upper1 - width) / 2
-        if middle0 - (lower0 + width) < space - EPSILON:
+        middle0 = (lower0 + upper1 - width) // 2
+        if middle0 - (lower0 + width) < space:
             raise LayoutError(f"{self.cell.name}: the gap between the rows holds no three tracks")
         self.track_y = {
             "lower": (lower0, lower0 + width),
             "middle": (middle0, middle0 + width),
             "upper": (upper1 - width, upper1),
         }
+
+        # gate contacts and their poly pads on the middle track
+        centre = middle0 + width // 2
+        self.pad_y = [centre + edge for edge in centred(self.d.pad)]
+        self.gate_contact_y = [centre + edge for edge in centred(self.d.contact)]
         self.straps = straps
         for net, track in self.cell.tracks.items():
             if track not in self.track_y:
@@ -212,36 +237,36 @@ class Generator:
     def strap_rects(self, index, column):
         """Metal1 of one diffusion column, carried to its rail, track or partner."""
         rects = []
-        half = self.d.contact / 2
+        left, right = self.d.contact_edges
         spans = {row: self.straps[row].get(index) for row in ROWS}
         nets = {row: getattr(column, row) for row in ROWS}
         joined = (spans["p"] and spans["n"] and nets["p"] == nets["n"] and nets["p"] not in RAILS)
         if joined:
-            rects.append(Rect("Metal1", -half, spans["n"][0], half, spans["p"][1], nets["p"]))
+            rects.append(Rect("Metal1", left, spans["n"][0], right, spans["p"][1], nets["p"]))
         for row in ROWS:
             if not spans[row] or joined:
                 continue
             net = nets[row]
             y0, y1 = spans[row]
             if net == "VDD":
-                y1 = HEIGHT
+                y1 = self.height
             elif net == "VSS":
-                y0 = 0.0
+                y0 = 0
             elif net in self.cell.tracks:
                 track = self.track_y[self.cell.tracks[net]]
                 if row == "n":
                     y1 = max(y1, track[1])
                 else:
                     y0 = min(y0, track[0])
-            rects.append(Rect("Metal1", -half, y0, half, y1, net))
+            rects.append(Rect("Metal1", left, y0, right, y1, net))
         return rects
 
     def shapes(self):
         d = self.d
         middle = self.track_y["middle"]
-        centre = (middle[0] + middle[1]) / 2
-        pad = d.pad / 2
-        half = d.contact / 2
+        pad_x, pad_y = centred(d.pad), self.pad_y
+        contact_y = self.gate_contact_y
+        left, right = d.contact_edges
 
         for index, placed in enumerate(self.placed):
             column = placed.column
@@ -254,27 +279,27 @@ class Generator:
             elif column.kind == "gate":
                 net = self.gate_net(column)
                 devices = {row: self.device(getattr(column, row), row) for row in ROWS}
-                lengths = {device.l for device in devices.values() if device}
+                lengths = {self.size(device, "l") for device in devices.values() if device}
                 if len(lengths) != 1:
                     raise LayoutError(f"{self.cell.name}: one gate column with two lengths")
                 length = lengths.pop()
-                low = (self.island_of["n"][index].y0 - d.endcap if devices["n"] else centre - pad)
-                high = (self.island_of["p"][index].y1 + d.endcap if devices["p"] else centre + pad)
+                low = (self.island_of["n"][index].y0 - d.endcap if devices["n"] else pad_y[0])
+                high = (self.island_of["p"][index].y1 + d.endcap if devices["p"] else pad_y[1])
                 rects.append(d.finger(length, low, high, net))
-                rects.append(Rect("GatPoly", -pad, centre - pad, pad, centre + pad, net))
+                rects.append(Rect("GatPoly", pad_x[0], pad_y[0], pad_x[1], pad_y[1], net))
             elif column.kind in ("pin", "cut") and column.contact:
                 net = column.contact
-                rects.append(Rect("GatPoly", -pad, centre - pad, pad, centre + pad, net))
-                rects.append(Rect("Cont", -half, centre - half, half, centre + half))
+                rects.append(Rect("GatPoly", pad_x[0], pad_y[0], pad_x[1], pad_y[1], net))
+                rects.append(Rect("Cont", left, contact_y[0], right, contact_y[1]))
                 if column.kind == "pin":
                     lower, upper = self.track_y["lower"], self.track_y["upper"]
-                    rects.append(Rect("Metal1", -half, lower[0], half, upper[1], net))
+                    rects.append(Rect("Metal1", left, lower[0], right, upper[1], net))
                     placed.pin = net
                 else:
                     if self.cell.tracks.get(net) != "middle":
                         raise LayoutError(f"{self.cell.name}: gate contact for {net} needs the middle track")
-                    end = half + d.metal_end
-                    rects.append(Rect("Metal1", -end, middle[0], end, middle[1], net))
+                    end = d.metal_end
+                    rects.append(Rect("Metal1", left - end, middle[0], right + end, middle[1], net))
             if column.kind == "diff" and column.p == column.n and column.p in self.cell.outputs:
                 placed.pin = column.p
 
@@ -299,17 +324,17 @@ class Generator:
             return None
         column = self.placed[index].column
         if column.kind == "gate":
-            length = self.device(getattr(column, row), row).l
-            return (-length / 2, length / 2, island.y0, island.y1)
+            left, right = centred(self.size(self.device(getattr(column, row), row), "l"))
+            return (left, right, island.y0, island.y1)
         reach = self.d.activ_past_contact
-        left = -reach if index == island.columns[0] else 0.0
-        right = reach if index == island.columns[-1] else 0.0
+        left = reach[0] if index == island.columns[0] else 0
+        right = reach[1] if index == island.columns[-1] else 0
         return (left, right, island.y0, island.y1)
 
     def pitch(self, left, right):
         """Least distance between two adjacent columns of one island."""
         d = self.d
-        need = 0.0
+        need = 0
         for row in ROWS:
             if self.island_of[row].get(left) is not self.island_of[row].get(right) or \
                     self.island_of[row].get(left) is None:
@@ -317,14 +342,14 @@ class Generator:
             kinds = (self.placed[left].column.kind, self.placed[right].column.kind)
             if "gate" in kinds:
                 gate_index = left if kinds[0] == "gate" else right
-                length = self.device(getattr(self.placed[gate_index].column, row), row).l
-                need = max(need, d.contact_to_gate_centre(length))
+                length = self.size(self.device(getattr(self.placed[gate_index].column, row), row), "l")
+                need = max(need, d.contact_to_gate_centre(length, gate_right=gate_index == right))
         return need
 
     @staticmethod
     def apart(first, second, space):
         """Least x step that keeps rectangle second right of first by space, or None."""
-        if second.y0 >= first.y1 + space - EPSILON or first.y0 >= second.y1 + space - EPSILON:
+        if second.y0 >= first.y1 + space or first.y0 >= second.y1 + space:
             return None
         return first.dx1 + space - second.dx0
 
@@ -356,16 +381,21 @@ class Generator:
     def edge_reach(self, index):
         """How far the column's shapes, with half their spacing, reach left and right."""
         d = self.d
-        left = right = 0.0
+
+        # an odd spacing keeps its spare step inside the cell, so abutted cells keep the whole
+        def half(space):
+            return -(-space // 2)
+
+        left = right = 0
         for rect in self.placed[index].rects:
-            space = {"Metal1": d.metal_space, "GatPoly": d.poly_space}.get(rect.layer, 0.0)
-            left = max(left, -rect.dx0 + space / 2)
-            right = max(right, rect.dx1 + space / 2)
+            space = {"Metal1": d.metal_space, "GatPoly": d.poly_space}.get(rect.layer, 0)
+            left = max(left, -rect.dx0 + half(space))
+            right = max(right, rect.dx1 + half(space))
         for row in ROWS:
             extent = self.activ_extent(index, row)
             if extent:
-                left = max(left, -extent[0] + d.activ_space / 2)
-                right = max(right, extent[1] + d.activ_space / 2)
+                left = max(left, -extent[0] + half(d.activ_space))
+                right = max(right, extent[1] + half(d.activ_space))
         return left, right
 
     def horizontal(self):
@@ -374,10 +404,10 @@ class Generator:
             for earlier in range(index):
                 x = max(x, self.placed[earlier].x + self.step(earlier, index))
             if placed.pin:
-                x = self.template.on_pin_grid(x - EPSILON)
-            placed.x = snap(x, self.rules["grid"])
+                x = self.units(self.template.on_pin_grid(self.um(x)), "pin column")
+            placed.x = x
         span = max(placed.x + self.edge_reach(index)[1] for index, placed in enumerate(self.placed))
-        self.width = self.template.width(span)
+        self.width = self.units(self.template.width(self.um(span)), "cell width")
 
     # ==========================================================================
     # Routing: tracks and poly bars
@@ -391,7 +421,7 @@ class Generator:
             ends = []
             for placed in self.placed:
                 for rect in placed.rects:
-                    if rect.layer == "Metal1" and rect.net == net and rect.y0 <= y0 + EPSILON and rect.y1 >= y1 - EPSILON:
+                    if rect.layer == "Metal1" and rect.net == net and rect.y0 <= y0 and rect.y1 >= y1:
                         ends += [placed.x + rect.dx0, placed.x + rect.dx1]
             if len(ends) < 4:
                 raise LayoutError(f"{self.cell.name}: net {net} reaches its {track} track only once")
@@ -399,14 +429,12 @@ class Generator:
             for placed in self.placed:
                 for rect in placed.rects:
                     inside = placed.x + rect.dx1 > x0 - d.metal_space and placed.x + rect.dx0 < x1 + d.metal_space
-                    near = rect.y1 > y0 - d.metal_space + EPSILON and rect.y0 < y1 + d.metal_space - EPSILON
+                    near = rect.y1 > y0 - d.metal_space and rect.y0 < y1 + d.metal_space
                     if rect.layer == "Metal1" and rect.net != net and inside and near:
                         raise LayoutError(f"{self.cell.name}: {net} track crosses {rect.net}")
             shapes.append(("Metal1", x0, y0, x1, y1))
 
-        middle = self.track_y["middle"]
-        centre = (middle[0] + middle[1]) / 2
-        pad = d.pad / 2
+        pad_x, pad_y = centred(d.pad), self.pad_y
         for net in sorted({column.contact for column in self.cell.sticks if column.contact}):
             xs = []
             for placed in self.placed:
@@ -416,7 +444,7 @@ class Generator:
             for placed in self.placed:
                 if placed.column.kind == "gate" and x0 < placed.x < x1 and self.gate_net(placed.column) != net:
                     raise LayoutError(f"{self.cell.name}: {net} poly crosses the gate of {self.gate_net(placed.column)}")
-            shapes.append(("GatPoly", x0 - pad, centre - pad, x1 + pad, centre + pad))
+            shapes.append(("GatPoly", x0 + pad_x[0], pad_y[0], x1 + pad_x[1], pad_y[1]))
         gate_nets = {self.gate_net(column) for column in self.cell.sticks if column.kind == "gate"}
         for net in gate_nets - {column.contact for column in self.cell.sticks if column.contact}:
             raise LayoutError(f"{self.cell.name}: gate net {net} has no contact")
@@ -425,6 +453,11 @@ class Generator:
     # ==========================================================================
     # Assembly
     # ==========================================================================
+
+    def template_boxes(self, layer, boxes):
+        return [(layer,) + tuple(self.units(value, f"{layer} of the row template")
+                                 for value in (box.x0, box.y0, box.x1, box.y1))
+                for box in boxes]
 
     def build(self):
         self.vertical()
@@ -435,28 +468,25 @@ class Generator:
             for rect in placed.rects:
                 boxes.append((rect.layer, placed.x + rect.dx0, rect.y0, placed.x + rect.dx1, rect.y1))
         boxes += self.routes()
+        left, right = self.d.activ_past_contact
         for row in ROWS:
             for island in self.row_islands[row]:
                 first, last = island.columns[0], island.columns[-1]
-                reach = self.d.activ_past_contact
-                boxes.append(("Activ", self.placed[first].x - reach, island.y0,
-                              self.placed[last].x + reach, island.y1))
+                boxes.append(("Activ", self.placed[first].x + left, island.y0,
+                              self.placed[last].x + right, island.y1))
 
         template = self.template
-        width = self.width
+        width = self.um(self.width)
         for box in template.rails(width).values():
-            boxes.append(("Metal1", box.x0, box.y0, box.x1, box.y1))
-            boxes.append(("Metal1.pin", box.x0, box.y0, box.x1, box.y1))
-        for box in template.taps(width).values():
-            boxes.append(("Activ", box.x0, box.y0, box.x1, box.y1))
-        for box in template.tap_contacts(width):
-            boxes.append(("Cont", box.x0, box.y0, box.x1, box.y1))
-        for box in template.psd(width):
-            boxes.append(("pSD", box.x0, box.y0, box.x1, box.y1))
-        for layer, box in (("NWell", template.nwell(width)), ("prBoundary", template.boundary(width))):
-            boxes.append((layer, box.x0, box.y0, box.x1, box.y1))
+            boxes += self.template_boxes("Metal1", [box])
+            boxes += self.template_boxes("Metal1.pin", [box])
+        boxes += self.template_boxes("Activ", template.taps(width).values())
+        boxes += self.template_boxes("Cont", template.tap_contacts(width))
+        boxes += self.template_boxes("pSD", template.psd(width))
+        boxes += self.template_boxes("NWell", [template.nwell(width)])
+        boxes += self.template_boxes("prBoundary", [template.boundary(width)])
 
-        labels = [("VDD", width / 2, HEIGHT), ("VSS", width / 2, 0.0)]
+        labels = [("VDD", self.width // 2, self.height), ("VSS", self.width // 2, 0)]
         for placed in self.placed:
             if not placed.pin:
                 continue
@@ -464,10 +494,9 @@ class Generator:
                 if rect.layer == "Metal1" and rect.net == placed.pin:
                     box = (placed.x + rect.dx0, rect.y0, placed.x + rect.dx1, rect.y1)
                     boxes.append(("Metal1.pin",) + box)
-                    labels.append((placed.pin, placed.x, (rect.y0 + rect.y1) / 2))
-        grid = self.rules["grid"]
-        self.boxes = [(layer,) + tuple(snap(value, grid) for value in box) for layer, *box in boxes]
-        self.labels = [(text, snap(x, grid), snap(y, grid)) for text, x, y in labels]
+                    labels.append((placed.pin, placed.x, (rect.y0 + rect.y1) // 2))
+        self.boxes = [(layer,) + tuple(self.um(value) for value in box) for layer, *box in boxes]
+        self.labels = [(text, self.um(x), self.um(y)) for text, x, y in labels]
         return self
 
     def library(self):

@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+from dehyst.layout.devices import centred, grid_units
+
 # ==============================================================================
 # Row geometry of the kit's cells, um
 # ==============================================================================
@@ -69,13 +71,16 @@ class Template:
 
     def tap_contacts(self, width):
         """One Cont a site, centred in the site as the kit's cells have them."""
-        half = self.rules["Cnt.a"] / 2
+        grid = self.rules["grid"]
+        low, high = centred(grid_units(self.rules["Cnt.a"], grid, "rule Cnt.a"))
+        site = grid_units(self.site, grid, "site width")
+        height = grid_units(HEIGHT, grid, "cell height")
         boxes = []
-        sites = int(round(width / self.site))
-        for index in range(sites):
-            centre = (index + 0.5) * self.site
-            for y in (0.0, HEIGHT):
-                boxes.append(Box(centre - half, y - half, centre + half, y + half))
+        for index in range(grid_units(width, grid, "cell width") // site):
+            centre = index * site + site // 2
+            for y in (0, height):
+                edges = (centre + low, y + low, centre + high, y + high)
+                boxes.append(Box(*(round(steps * grid, 6) for steps in edges)))
         return boxes
 
     def nwell(self, width):
