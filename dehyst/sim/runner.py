@@ -19,6 +19,7 @@ ERROR_LINE = re.compile(
     r".*singular matrix|.*unknown subckt|.*could not find|.*too few parameters|"
     r".*unable to find definition)", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+STEPPING = re.compile(r"(gmin|source) stepping (failed|completed)", re.IGNORECASE)
 
 
 class SimError(Exception):
@@ -53,10 +54,35 @@ def run(deck, folder, *, cell, corner, bench, name="deck"):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimError(f"{label}: ngspice exited with {result.returncode}, see {folder / name}.log")
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    errors = log_errors(log)
     if errors:
         raise SimError(f"{label}: {errors[0]} (in {folder / name}.log)")
     return log
+
+
+def recovered(lines):
+    for line in lines:
+        if line.lstrip().startswith("Doing analysis"):
+            return False
+        stepping = STEPPING.search(line)
+        if stepping and stepping.group(2).lower() == "completed":
+            return True
+    return False
+
+
+def log_errors(log):
+    # A failed gmin stepping that a later stepping method completes for the same
+    # operating point is ngspice's normal fallback, not a fault.
+    lines = log.splitlines()
+    errors = []
+    for index, line in enumerate(lines):
+        if not ERROR_LINE.match(line):
+            continue
+        stepping = STEPPING.search(line)
+        if stepping and stepping.group(2).lower() == "failed" and recovered(lines[index + 1:]):
+            continue
+        errors.append(line.strip())
+    return errors
 
 
 def figures(log, names, *, cell, corner, bench):

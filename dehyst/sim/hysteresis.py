@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------------------
+# hysteresis.py   DC threshold sweeps of a cell's inputs
+# ------------------------------------------------------------------------------
+
+import argparse
+import itertools
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dehyst.layout.generator import load_cell
+from dehyst.sim.corners import CornerError, read_corners, signoff_corner
+from dehyst.sim.logic import Function, LogicError
+from dehyst.sim.runner import SimError, models_folder, read_table, run, subckt_ports
+
+STEP = 0.001                    # V, DC sweep step
+START_BAND = 0.1                # share of VDD a settled output may sit from its rail
+
+
+class HysteresisError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    output: str
+    driven: tuple
+    held: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        held = " ".join(f"{pin}={value}" for pin, value in sorted(self.held.items()))
+        return f"{'+'.join(self.driven)} to {self.output}" + (f" ({held})" if held else "")
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    sweep: Sweep
+    vlh: float
+    vhl: float
+    vdd: float
+
+    @property
+    def width(self):
+        return self.vlh - self.vhl
+
+    @property
+    def margin(self):
+        return min(self.vlh - self.vdd / 2, self.vdd / 2 - self.vhl)
+
+
+# ==============================================================================
+# Sweeps from the cell description
+# ==============================================================================
+
+def sweeps(cell):
+    """Each data input alone at every side state and setting, and all data inputs tied."""
+    pins = cell.data_inputs + list(cell.settings)
+    found = []
+    for output, text in sorted(cell.functions.items()):
+        function = Function(text, pins)
+        for bits in itertools.product((0, 1), repeat=len(cell.settings)):
+            setting = dict(zip(cell.settings, bits))
+            for pin in cell.data_inputs:
+                for state, _ in function.side_states(pin, fixed=setting):
+                    found.append(Sweep(output, (pin,), dict(state)))
+            if len(cell.data_inputs) > 1:
+                low = function({**setting, **{pin: 0 for pin in cell.data_inputs}})
+                high = function({**setting, **{pin: 1 for pin in cell.data_inputs}})
+                if low == high:
+                    raise HysteresisError(f"{cell.name}: tying {', '.join(cell.data_inputs)} "
+                                          f"does not move {output}")
+                found.append(Sweep(output, tuple(cell.data_inputs), setting))
+    if not found:
+        raise HysteresisError(f"{cell.name}: no input moves an output")
+    return found
+
+
+def expected(cell, sweep, level):
+    pins = cell.data_inputs + list(cell.settings)
+    values = dict(sweep.held)
+    values.update({pin: level for pin in sweep.driven})
+    return Function(cell.functions[sweep.output], pins)(values)
+
+
+# ==============================================================================
+# Threshold of one sweep direction
+# ==============================================================================
+
+def crossing(inputs, outputs, vdd, *, rising, start_level, label):
+    """Input voltage where the output passes mid-rail, from a settled start."""
+    if len(inputs) != len(outputs) or len(inputs) < 2:
+        raise HysteresisError(f"{label}: sweep holds {len(inputs)} points")
+    middle = vdd / 2
+    band = START_BAND * vdd
+    start_rail = vdd if start_level else 0.0
+    if abs(outputs[0] - start_rail) > band:
+        raise HysteresisError(f"{label}: starts at {outputs[0]:.3f} V, not settled at "
+                              f"{start_rail:g} V")
+    end_rail = 0.0 if start_level else vdd
+    if abs(outputs[-1] - end_rail) > band:
+        raise HysteresisError(f"{label}: ends at {outputs[-1]:.3f} V, not at {end_rail:g} V")
+    found = []
+    for index in range(1, len(outputs)):
+        before, after = outputs[index - 1] - middle, outputs[index] - middle
+        if (before < 0) != (after < 0):
+            share = before / (before - after)
+            found.append(inputs[index - 1] + share * (inputs[index] - inputs[index - 1]))
+    if len(found) != 1:
+        raise HysteresisError(f"{label}: output crosses mid-rail {len(found)} times")
+    ordered = inputs[-1] > inputs[0]
+    if ordered != rising:
+        raise HysteresisError(f"{label}: sweep runs the wrong way")
+    return found[0]
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def deck(cell, sweep, ports, netlist, header, vdd):
+    nodes = []
+    for port in ports:
+        if port in sweep.driven:
+            nodes.append("in")
+        elif port in sweep.held:
+            nodes.append("vdd" if sweep.held[port] else "0")
+        elif port == "VDD":
+            nodes.append("vdd")
+        elif port == "VSS":
+            nodes.append("0")
+        elif port in cell.functions:
+            nodes.append(f"out_{port}")
+        else:
+            raise HysteresisError(f"{cell.name}: port {port} of the netlist is not in the description")
+    output = f"out_{sweep.output}"
+    return "\n".join([
+        f"* hysteresis of {cell.name}, {sweep.name}",
+        f".include {header}",
+        f".include {netlist}",
+        f"vsupply vdd 0 {vdd:g}",
+        "vin in 0 0",
+        f"xcell {' '.join(nodes)} {cell.name}",
+        ".control",
+        f"dc vin 0 {vdd:g} {STEP:g}",
+        f"wrdata up.txt v({output})",
+        f"dc vin {vdd:g} 0 {-STEP:g}",
+        f"wrdata down.txt v({output})",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def measure(cell, sweep, netlist, header, corner, folder):
+    label = f"{cell.name} at {corner.name}, {sweep.name}"
+    ports = subckt_ports(netlist, cell.name)
+    run(deck(cell, sweep, ports, Path(netlist).resolve(), Path(header).resolve(), corner.vdd),
+        folder, cell=cell.name, corner=corner.name, bench="hysteresis")
+    thresholds = {}
+    for direction, rising in (("up", True), ("down", False)):
+        inputs, outputs = read_table(Path(folder) / f"{direction}.txt", 2, cell=cell.name,
+                                     corner=corner.name, bench="hysteresis")
+        start = expected(cell, sweep, 0 if rising else 1)
+        thresholds[direction] = crossing(inputs, outputs, corner.vdd, rising=rising,
+                                         start_level=start, label=f"{label}, {direction} sweep")
+    return Thresholds(sweep, thresholds["up"], thresholds["down"], corner.vdd)
+
+
+# ==============================================================================
+# Figures over all sweeps
+# ==============================================================================
+
+def summary(results):
+    """Least width and margin, least V_LH and greatest V_HL, in mV."""
+    if not results:
+        raise HysteresisError("no sweep was measured")
+    return {
+        "vlh_mv": round(1000 * min(result.vlh for result in results), 1),
+        "vhl_mv": round(1000 * max(result.vhl for result in results), 1),
+        "hw_mv": round(1000 * min(result.width for result in results), 1),
+        "margin_mv": round(1000 * min(result.margin for result in results), 1),
+    }
+
+
+def report(results):
+    lines = ["sweep                              V_LH (mV)  V_HL (mV)  width (mV)  margin (mV)"]
+    for result in results:
+        lines.append(f"{result.sweep.name:<34} {1000 * result.vlh:9.1f}  {1000 * result.vhl:9.1f}  "
+                     f"{1000 * result.width:10.1f}  {1000 * result.margin:11.1f}")
+    return lines
+
+
+def measure_cell(name, netlist, header, corner, folder):
+    cell = load_cell(name)
+    results = []
+    for index, sweep in enumerate(sweeps(cell)):
+        results.append(measure(cell, sweep, netlist, header, corner, Path(folder) / f"sweep{index}"))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DC hysteresis of a cell's extracted netlist")
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
+    parser.add_argument("--corner", help="corner of the configuration; default: signoff's")
+    parser.add_argument("--dir", help="run folder; default: $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    try:
+        if args.corner:
+            corner = read_corners()[args.corner] if args.corner in read_corners() else None
+            if corner is None:
+                raise CornerError(f"no corner {args.corner} in the configuration")
+            folder = Path(args.dir or f"build/hyst/{corner.name}/{args.cell}")
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "corner.spice"
+            header.write_text(corner.header(models_folder()))
+        else:
+            corner = signoff_corner()
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            raise HysteresisError("no netlist: give --netlist or run inside signoff")
+        results = measure_cell(args.cell, netlist, header, corner, folder)
+    except (CornerError, HysteresisError, LogicError, SimError, KeyError) as error:
+        print(f"hysteresis: {error}", file=sys.stderr)
+        return 1
+    for line in report(results):
+        print(line)
+    for name, value in summary(results).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
