@@ -5,23 +5,34 @@
 PYTHON  ?= python3
 CELLS   ?= dh_stbuf_1
 CELL    ?= $(CELLS)
+CORNERS ?= tt ss
+JOBS    ?= $(shell nproc)
 CONFIG  := signoff/dehyst.toml
+
+TYPICAL := dehyst_typ_1p20V_25C
+SLOW    := dehyst_slow_1p08V_125C
 
 GDS       := $(CELL:%=build/gds/%.gds)
 LEF       := $(CELL:%=build/lef/%.lef)
 EXTRACTED := $(CELL:%=build/extracted/%.spice)
-SOURCES   := $(wildcard dehyst/layout/*.py)
+LIBERTY   := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+LAYOUT    := $(wildcard dehyst/layout/*.py)
+SIM       := $(wildcard dehyst/sim/*.py)
 
-.PHONY: all gds lef extract views test check clean
+.PHONY: all gds lef extract char lib verilog views crosscheck test check clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract
+all: gds lef extract lib verilog
 
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+char: build/char/done
+lib: $(LIBERTY)
+verilog: $(VERILOG)
 
-build/gds/%.gds: dehyst/cells/%.py $(SOURCES)
+build/gds/%.gds: dehyst/cells/%.py $(LAYOUT)
 	@mkdir -p $(@D)
 	$(PYTHON) -m dehyst.layout.generator $* $@
 
@@ -32,9 +43,31 @@ build/lef/%.lef: build/gds/%.gds dehyst/views/lef.py
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
+# one pool of workers over every cell and corner
+build/char/done: $(CELLS:%=build/extracted/%.spice) $(SIM)
+	$(PYTHON) -m dehyst.sim.characterise --cells $(CELLS) --corners $(CORNERS) --jobs $(JOBS)
+	@touch $@
+
+build/lib/$(TYPICAL).lib: build/char/done dehyst/views/liberty.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m dehyst.views.liberty --corner tt --cells $(CELLS) --out $@
+
+build/lib/$(SLOW).lib: build/char/done dehyst/views/liberty.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m dehyst.views.liberty --corner ss --cells $(CELLS) --out $@
+
+build/verilog/%.v: build/lib/$(TYPICAL).lib dehyst/views/verilog.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m dehyst.views.verilog --lib $< --cell $* --out $@
+
 # copy rebuilt views over the committed ones
-views: lef
+views: lef lib verilog
 	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
+
+crosscheck: build/extracted/dh_stbuf_1.spice
+	$(PYTHON) -m dehyst.sim.crosscheck dh_stbuf_1 --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -42,9 +75,11 @@ test:
 # each stage prints its wall time
 STAGE = /usr/bin/time -f "stage $(1): %e s"
 
+# the unit tests read the extracted netlist, so the build comes first
 check:
-	$(call STAGE,unit tests) $(MAKE) test
 	$(call STAGE,build) $(MAKE) all
+	$(call STAGE,unit tests) $(MAKE) test
+	$(call STAGE,hysteresis cross-check) $(MAKE) crosscheck
 	$(call STAGE,signoff run) signoff run $(CONFIG)
 
 clean:

@@ -2,14 +2,20 @@
 dehyst design review
 ====================
 
-Every dehyst cell but dh_adjbuf_1 starts with the feedback Schmitt stage of
-the dehyst architecture (Section 2), with every body tied to its rail. Buffers add an
-inverter, delay and hold cells chain further Schmitt stages, and the two-input
-gates put a second input on each stack of the stage. The findings against this
-design are kept below with their severity, the fix or the reason for none, the
-test or run that covers each, and its state. A step is one of the order of work
-in the dehyst architecture, Section 12. Step 1 (rule table, row template,
-generator, dh_stbuf_1 through layout and sign-off, with F3) is built.
+Every dehyst cell but dh_adjbuf_1 starts with the feedback Schmitt inverter
+of the first reference document (Section II.A, Fig. 1(a)), with every body tied
+to its rail. Buffers add an inverter, delay and hold cells chain further Schmitt
+stages, and the two-input gates put a second input on each stack of the stage.
+The findings against this design are kept below with their severity, the fix or
+the reason for none, the test or run that covers each, and its state.
+
+The library is built in numbered steps. Step 1 (rule table, row template,
+generator, dh_stbuf_1 through layout and sign-off, with F3) and step 2
+(characterisation, Liberty, Verilog and the hysteresis testbench of
+dh_stbuf_1, with F1) are built. Step 3 adds the generator techniques and the
+other first-release cells with F2, step 4 the hold-fix block and the fast
+corner, step 5 the injection testbench with F4 and the datasheets, step 6 the
+theory and IPDR studies with dh_adjbuf_1, and step 7 the second-release cells.
 
 
 1. Findings of the plan's design review
@@ -35,8 +41,9 @@ work started.
      - The hysteresis bench also prints margin_mv, held to at least 20 mV at
        both corners (dehyst library specification, R6.6). F1 must fail
        margin_dh_stbuf_1.
-     - F1 [[fault]] and hyst_dh_stbuf_1
-     - open, step 2
+     - F1 [[fault]] (tests/faults/f1_no_n3.patch, planted by the faults
+       check of every signoff run) and the bench hyst_dh_stbuf_1
+     - covered, step 2
    * - DR2
      - high
      - dh_pdly2_1 drawn as two Schmitt buffers, a selector and an output
@@ -69,9 +76,10 @@ work started.
        C_node x VDD/2. The on transistor removes most of the charge, so a
        correct bench fails its self-test, no cell is measured and F4 catches
        nothing.
-     - The self-test uses 10 fF with a 1 MOhm restoring resistor, which must
-       give 1.20 fC within 2 %, and a positive charge must raise the node.
-       The kit inverter's charge is recorded only.
+     - The self-test uses a circuit with an exact answer, 10 fF with a
+       restoring resistor, and a positive charge must raise the node. The kit
+       inverter's charge is recorded only. DR12 raises the resistor from
+       1 MOhm to 1 GOhm.
      - injection self-test command and F4 [[fault]]
      - open, step 5
    * - DR6
@@ -99,14 +107,14 @@ work started.
      - high
      - signoff run overran its budget. Injection ran twice, fault builds
        rebuilt the library, and the time of the abutment check was unknown.
-     - The hysteresis and injection benches run once, fault builds call
-       partial make targets, step 1 times the abutment check, and signoff run
-       has 28 minutes of the CI budget. R2-2 moves the single bench run into
-       make.
+     - The hysteresis and injection benches run once, inside signoff run,
+       fault builds call partial make targets, step 1 times the abutment
+       check, and signoff run has 28 minutes of the CI budget.
      - the stage times that .ci/run prints (install, unit tests, build,
        signoff run) and the time of ``signoff run --only abutment``, which
        batches its junctions into one DRC run
-     - measured in step 1, kept open until the benches exist (steps 2 and 5)
+     - measured in steps 1 and 2, open until the injection bench exists
+       (step 5)
    * - DR9
      - medium
      - With the output node counted, every cell's least critical charge ties
@@ -124,8 +132,8 @@ work started.
        upset, so bisection ends at the top of its range. A node that rests
        between the rails has no defined push sense.
      - Both range ends run first and report "> 1000 fC, no upset" or
-       "< 0.1 fC". A node outside -0.5 V to VDD + 0.5 V is flagged, and nodes
-       between the rails are pushed both ways with the smaller charge kept.
+       "< 0.1 fC". A node outside -0.5 V to VDD + 0.5 V is flagged. The push
+       sense follows the node's diffusion (DR12).
      - bisection unit tests past each end
      - open, step 5
    * - DR11
@@ -141,12 +149,13 @@ work started.
 2. Cases of the second review
 =============================
 
-A second review of the plan filed the two cases of Table 2. R2-1 was checked
-with the schematic probes of Section 3, and R2-2 by reading the build order of
-the dehyst architecture (Sections 1, 7.2, 9 and 11) against the text of
-``signoff help spec``.
+A second review of the plan filed the cases R2-1 and R2-2 of Table 2. R2-1 was
+checked with the schematic probes of Section 4, and R2-2 by reading the build
+order against the text of ``signoff help spec``. The third case, ramp-check,
+came from a scratch probe of the cross-check that compares a triangular
+transient with the DC sweep.
 
-.. list-table:: Table 2. Cases R2-1 and R2-2.
+.. list-table:: Table 2. Cases R2-1, R2-2 and ramp-check.
    :header-rows: 1
    :widths: 6 24 28 7 27 8
 
@@ -170,9 +179,12 @@ the dehyst architecture (Sections 1, 7.2, 9 and 11) against the text of
        61 mV, and the least margin is 54.5 mV at N3 = 0.15 um. The case
        holds.
      - high
-     - The NAND2 and NOR2 hysteresis benches also sweep with all inputs tied,
-       and hw_mv and margin_mv are the least over those sweeps too.
-     - not built yet, on signoff/pending
+     - The hysteresis bench takes its sweeps from the cell description. A cell
+       with two or more data inputs is also swept with all of them tied, and
+       hw_mv and margin_mv are the least over every sweep.
+     - built in step 2 (tests/test_hysteresis.py, the NAND2 and NOR2
+       sweep lists and the least in either order); measured on a drawn gate
+       in step 3
    * - R2-2
      - On a clean checkout ``make check`` writes the datasheets before
        ``signoff run``, but their writer reads the spec/values.csv that only a
@@ -183,25 +195,111 @@ the dehyst architecture (Sections 1, 7.2, 9 and 11) against the text of
      - No simulation. The build order gives the loop described, and the case
        holds.
      - high
-     - The hysteresis and injection figures that a committed datasheet prints
-       are produced by ``make`` into build/ and read from there by both the
-       datasheet writer and the signoff benches. Datasheets carry no run name.
-     - not built yet, on signoff/pending
+     - The signoff benches always simulate the netlist that signoff hands
+       them and never read stored figures, so a fault build is measured
+       afresh. Only the datasheet writer may read figures stored by ``make``.
+       How the datasheets meet the rebuilt comparison without doubling the
+       injection time is decided in step 5, with its own design review.
+     - open, step 5, on signoff/pending
+   * - ramp-check
+     - The cross-check of the hysteresis width compares a triangular
+       transient on the extracted dh_stbuf_1 with the DC sweep, within 5 mV. A
+       1 us ramp is too fast for that.
+     - A scratch probe on 2026-12-19 (not kept) read the thresholds 6 to
+       10 mV from the DC sweep with a 1 us ramp. In the cross-check run of
+       2026-12-19 at tt the 1 us ramp gave a width 10.8 mV above the sweep.
+     - medium
+     - The cross-check doubles the ramp, from 1 us each way, until halving the
+       slope moves each threshold by less than 1 mV, and only then compares
+       with the DC sweep (dehyst/sim/crosscheck.py, run by ``make check``).
+     - covered, step 2 (tests/test_hysteresis.py and the crosscheck stage
+       of CI)
 
-Two conditions come with the R2-2 rule. A fault is planted in a copy of the
-project together with its build folder, so a fault that a hysteresis or
-injection figure must catch (F1) names the bench target in its build, to avoid
-judging the unpatched figures left in build/. The signoff bench stops when the
-figures in build/ were made from a netlist other than the one that signoff
-supplies, because a corner with its own parasitics (ss sets res and cap to
-wcs) may be given a different netlist. The time moves from the signoff run
-stage of the CI budget to the build stage, and the total is unchanged.
+Signoff runs each corner of a command bench in its own folder and plants a
+fault in a copy of the project, so a bench that read stored figures would
+judge the unpatched cell. The hysteresis bench therefore reads only
+$SIGNOFF_NETLIST and the cell description.
 
 
-3. Probe results
+3. Findings of the review of the changed plan
+=============================================
+
+The plan was changed after step 1 (the generator in parts, LEF antenna areas,
+the injection sense by diffusion type and a fast corner for the hold study),
+and a fresh review of the changes filed the five findings of Table 3.
+
+.. list-table:: Table 3. Findings DR12 to DR16.
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - DR12
+     - high
+     - The injection self-test with 10 fF and 1 MOhm. The resistor drains
+       charge before the peak, so 120 mV needs 1.234 fC, 2.8 % above 1.20 fC
+       against a 2 % window. A correct bench always fails its self-test. A
+       lone capacitor also leaves the push sense unchecked.
+     - 1 GOhm (1.20 fC gives 119.86 mV), the expected charge
+       C x 0.1 x VDD of each corner, and three known-answer cases for the
+       sense rule.
+     - injection self-test and the F4 [[fault]]
+     - open, step 5
+   * - DR13
+     - medium
+     - A pmid bridge of 1.18 um along the top of the P band at 0.18 um (M1.b)
+       from the VDD rail. M1.e asks 0.22 um beside a line wider than 0.30 um
+       over more than 1.0 um, so the kit deck flags it. A spacing table keyed
+       by layer pair alone cannot say this.
+     - Spacing keyed also by width class and parallel run length, and the
+       8-site order checked again with 0.22 um at the band edges.
+     - a unit test that draws a bridge beside a rail, and signoff drc
+     - open, step 3
+   * - DR14
+     - medium
+     - A fixed 10 ps time step at ff. A Schmitt buffer with 18.6 ps input
+       slew and 1 fF load read its output slew 14.66 ps against 11.97 ps at
+       0.5 ps steps, 2.7 ps off against the 2 ps of the arcs check.
+     - The maximum step of each grid point is a tenth of its output slew and
+       never above 10 ps. The characteriser reruns a point until the step it
+       used is no more than a tenth of the slew it measured.
+     - tests/test_characterise.py (the rerun just past the limit) and signoff
+       arcs at tt and ss; at ff in step 4
+     - built in step 2, ff open in step 4
+   * - DR15
+     - medium
+     - Injection at ss took the three weakest nodes from tt, but signoff runs
+       each corner in its own folder in no stated order, so ss must redo tt
+       or read a stale list. At three corners the first release alone needed
+       3,300 to 3,600 transients.
+     - At ss the nodes are picked from the netlist (the input of the output
+       stage and each comparison circuit's last internal node), comparison
+       circuits run once per corner, and the injection rows hold at tt and ss
+       only.
+     - injection stage time in CI
+     - open, step 5
+   * - DR16
+     - low
+     - Centre snapping. A stepped Activ of 0.545 um with its centre on the
+       grid has edges at 0.1975 and 0.7425 um, which the kit deck reports as
+       off grid. A contact centred on a half grid step came out 0.16 x
+       0.165 um, a contact bar to the deck.
+     - Geometry in whole grid units, every shape at its drawn size, and a
+       shape of an odd number of grid units placed by the edge that faces its
+       tight rule.
+     - tests/test_layout.py (every edge of the built cell on the grid, every
+       contact 0.16 um square, and the half-step case)
+     - covered, step 2
+
+
+4. Probe results
 ================
 
-Table 3 gives the thresholds from doc/probes/stnand2_tied.sp and
+Table 4 gives the thresholds from doc/probes/stnand2_tied.sp and
 doc/probes/stnor2_tied.sp, run on 2026-12-19 with ngspice 45 on schematic
 netlists at tt (1.20 V, 25 C). Each input state was swept up and down in DC
 steps of 1 mV, and a threshold is the swept input voltage at the output's
@@ -212,7 +310,7 @@ of 0.42/0.13 um and P1 = P2 = 1.12/0.13 um. The NOR2 has P devices of
 at its non-controlling level (VDD for the NAND2, VSS for the NOR2). The ss
 corner was not probed.
 
-.. table:: Table 3. Schematic thresholds at tt, one input and both inputs swept.
+.. table:: Table 4. Schematic thresholds at tt, one input and both inputs swept.
 
    ======  ==========  =====  =========  =========  ==========  ===========
    Gate    Feedback    Swept  V_LH (mV)  V_HL (mV)  Width (mV)  Margin (mV)

@@ -10,16 +10,30 @@ transient that does not pass the stage's upper or lower threshold is filtered.
 
 ## 1. Cells
 
-Table 1 lists the cells that are drawn. Area is from the lvs check of the sign-off run of
-2026-12-19 (`signoff run signoff/dehyst.toml`, figure dh_stbuf_1.area_um2).
+Table 1 lists the cells that are drawn. Area is from the lvs check of the
+sign-off run of 2026-12-19 (`signoff run signoff/dehyst.toml`, figure
+dh_stbuf_1.area_um2).
 
 | Cell       | Function | Sites | Area (um2) | Kit cell of the same function  |
 |------------|----------|-------|------------|--------------------------------|
 | dh_stbuf_1 | X = A    | 10    | 18.144     | sg13g2_buf_1, 4 sites, 7.2576  |
 
-The other eleven cells of the specification, their Liberty, Verilog and
-datasheets, the testbenches and the hold-fix block are not built yet. Each is a
-row of signoff/pending.
+Each drawn cell has a LEF abstract, Liberty at the typical (1.20 V, 25 C) and
+slow (1.08 V, 125 C) corners and a Verilog model with specify delays. The
+Liberty tables come from ngspice runs on the netlist that `signoff extract`
+writes, on the kit's 7 x 7 grid of input slew and load. The other cells of the
+library, the datasheets, the injection testbench and the hold-fix block are not
+built yet, and each is a row of signoff/pending.
+
+Table 2 gives the hysteresis of dh_stbuf_1 on its extracted netlist, from the
+bench hyst_dh_stbuf_1 of the sign-off run of 2026-12-19. V_LH and V_HL are the
+input levels at which the output passes mid-rail on DC sweeps up and down in
+1 mV steps, and the margin is the nearer of the two to mid-rail.
+
+| Corner           | V_LH (mV) | V_HL (mV) | Width (mV) | Margin (mV) |
+|------------------|-----------|-----------|------------|-------------|
+| tt, 1.20 V, 25 C | 740.5     | 479.5     | 261.0      | 120.5       |
+| ss, 1.08 V, 125 C| 665.5     | 437.5     | 228.0      | 102.5       |
 
 ## 2. Building
 
@@ -29,25 +43,31 @@ the project's sign-off tool. Two commands serve:
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
-| `make`       | builds every cell and view: GDS, LEF and the `signoff extract` netlist |
-| `make check` | unit tests, the full build, then `signoff run signoff/dehyst.toml`      |
+| `make`       | builds every cell: GDS, LEF, the `signoff extract` netlist, characterisation, Liberty and Verilog |
+| `make check` | the full build, unit tests, the hysteresis cross-check, then `signoff run signoff/dehyst.toml` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. While
 signoff/pending holds a row, the last line is SIGNOFF OPEN at best.
 
 Partial targets serve the fault builds: `make gds`, `make lef` and
-`make extract`, each for the cells in `CELL=...`. `make views` copies the
-rebuilt LEF over the committed one after a layout change.
+`make extract`, each for the cells in `CELL=...`. `make char`, `make lib` and
+`make verilog` run the characterisation and write the views into build/.
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed
+ones after a change, and `make crosscheck` compares a slow triangular
+transient on dh_stbuf_1 with its DC sweep.
 
 ## 3. Layout
+
+The repository keeps each view where the kit keeps its own, as listed below.
 
 | Folder         | Contents                                                     |
 |----------------|--------------------------------------------------------------|
 | dehyst/layout/ | rule table, row template, device and cell generator           |
-| dehyst/cells/  | one description a cell: devices, W/L, nets, stick order       |
-| dehyst/views/  | LEF writer                                                   |
+| dehyst/cells/  | one description a cell: devices, W/L, nets, stick order, function |
+| dehyst/sim/    | ngspice runner, characterisation, hysteresis bench, cross-check |
+| dehyst/views/  | LEF, Liberty and Verilog writers                              |
 | cdl/           | CDL schematics, written by hand                              |
-| lef/           | committed LEF, rebuilt and compared in sign-off              |
+| lef/, lib/, verilog/ | committed views, rebuilt and compared in sign-off      |
 | signoff/       | sign-off configuration, locked limits, pending list          |
 | doc/           | design review and probe decks                                |
 | tests/         | unit tests, own cases, planted faults                        |
