@@ -193,3 +193,29 @@ def test_command_line(library, tmp_path, capsys):
     assert "module dh_stbuf_1 (X, A);" in out.read_text()
     assert main(["--lib", str(library), "--cell", "dh_none", "--out", str(out)]) == 1
     assert "verilog: cell dh_none is not in library" in capsys.readouterr().err
+
+
+# ==============================================================================
+# Committed models against the committed typical Liberty
+# ==============================================================================
+
+def table_entry(text, cell, kind):
+    body = text[text.index(f"cell ({cell})"):]
+    block = body[body.index(f"{kind} (TIMING_DELAY_7x7ds1)"):]
+    block = block[:block.index("}")]
+    slews = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', block).group(1).split(",")]
+    loads = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', block).group(1).split(",")]
+    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([\d.,\s e-]+)"', block)[2:]]
+    return rows[slews.index(0.0966)][loads.index(0.0234)]
+
+
+@pytest.mark.parametrize("model", sorted((ROOT / "verilog").glob("*.v")), ids=lambda path: path.stem)
+def test_committed_delays_are_the_typical_entries(model):
+    text = (ROOT / "lib" / "dehyst_typ_1p20V_25C.lib").read_text()
+    rise = f"{table_entry(text, model.stem, 'cell_rise'):.3f}"
+    fall = f"{table_entry(text, model.stem, 'cell_fall'):.3f}"
+    assert rise != fall, "equal rise and fall would hide a swap"
+    lines = specify_lines(model.read_text())
+    assert lines
+    for line in lines:
+        assert (line["rise"], line["fall"]) == (rise, fall)

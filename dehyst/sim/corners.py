@@ -33,7 +33,6 @@ class Corner:
     lib: tuple = field(default=())
 
     def header(self, models):
-        """SPICE lines that set the models, temperature and supply."""
         values = {"process": self.process, "res": self.res, "cap": self.cap}
         lines = [f"* corner {self.name}"]
         for library, prefix, key in MODEL_LIBS:
@@ -85,7 +84,6 @@ def read_corners(path=CONFIG, root="."):
 
 
 def signoff_corner(environ=None):
-    """The corner that a signoff command bench runs at, from its environment."""
     environ = os.environ if environ is None else environ
     try:
         return Corner(

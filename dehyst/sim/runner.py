@@ -31,13 +31,11 @@ def models_folder():
 
 
 def spiceinit():
-    """The kit's .spiceinit with one solver thread."""
     text = (kit_root() / SPICEINIT).read_text()
     return "set num_threads=1\nset ng_nomodcheck\n" + text
 
 
 def run(deck, folder, *, cell, corner, bench, name="deck"):
-    """Run one deck in batch mode, return its log; any fault raises SimError."""
     label = f"{cell} at {corner}, {bench}"
     if shutil.which("ngspice") is None:
         raise SimError(f"{label}: ngspice is not on PATH")
@@ -86,7 +84,6 @@ def log_errors(log):
 
 
 def figures(log, names, *, cell, corner, bench):
-    """Values printed as 'name = number'; a missing or unparsed one raises SimError."""
     found = {}
     for line in log.splitlines():
         match = FIGURE_LINE.match(line)
@@ -103,7 +100,6 @@ def figures(log, names, *, cell, corner, bench):
 
 
 def read_table(path, columns, *, cell, corner, bench):
-    """Columns of a wrdata file as lists of floats."""
     path = Path(path)
     if not path.is_file():
         raise SimError(f"{cell} at {corner}, {bench}: {path.name} was not written")
@@ -125,7 +121,6 @@ def read_table(path, columns, *, cell, corner, bench):
 
 
 def subckt_ports(netlist, cell):
-    """Port order of a cell's .subckt line."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SimError(f"{cell}: netlist {netlist} is missing")

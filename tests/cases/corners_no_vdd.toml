@@ -1,0 +1,4 @@
+[[corner]]
+name    = "hot"
+process = "tt"
+temp    = 125
