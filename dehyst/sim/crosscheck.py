@@ -36,18 +36,7 @@ class Ramp:
 # ==============================================================================
 
 def deck(cell, sweep, ports, netlist, header, vdd, ramp):
-    nodes = []
-    for port in ports:
-        if port in sweep.driven:
-            nodes.append("in")
-        elif port in sweep.held:
-            nodes.append("vdd" if sweep.held[port] else "0")
-        elif port == "VDD":
-            nodes.append("vdd")
-        elif port == "VSS":
-            nodes.append("0")
-        else:
-            nodes.append(f"out_{port}")
+    nodes = hysteresis.instance_nodes(cell, sweep, ports)
     output = f"out_{sweep.output}"
     edge = "rise" if hysteresis.expected(cell, sweep, 1) else "fall"
     back = "fall" if edge == "rise" else "rise"

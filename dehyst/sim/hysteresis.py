@@ -119,7 +119,7 @@ def crossing(inputs, outputs, vdd, *, rising, start_level, label):
 # Deck
 # ==============================================================================
 
-def deck(cell, sweep, ports, netlist, header, vdd):
+def instance_nodes(cell, sweep, ports):
     nodes = []
     for port in ports:
         if port in sweep.driven:
@@ -134,6 +134,11 @@ def deck(cell, sweep, ports, netlist, header, vdd):
             nodes.append(f"out_{port}")
         else:
             raise HysteresisError(f"{cell.name}: port {port} of the netlist is not in the description")
+    return nodes
+
+
+def deck(cell, sweep, ports, netlist, header, vdd):
+    nodes = instance_nodes(cell, sweep, ports)
     output = f"out_{sweep.output}"
     return "\n".join([
         f"* hysteresis of {cell.name}, {sweep.name}",
@@ -210,9 +215,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.corner:
-            corner = read_corners()[args.corner] if args.corner in read_corners() else None
-            if corner is None:
+            corners = read_corners()
+            if args.corner not in corners:
                 raise CornerError(f"no corner {args.corner} in the configuration")
+            corner = corners[args.corner]
             folder = Path(args.dir or f"build/hyst/{corner.name}/{args.cell}")
             folder.mkdir(parents=True, exist_ok=True)
             header = folder / "corner.spice"
