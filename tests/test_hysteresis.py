@@ -273,3 +273,8 @@ def test_compare_just_past_5_mv_fails(offset):
 def test_width_can_fail_where_each_threshold_passes():
     with pytest.raises(CrossCheckError, match=r"in width \(\+6\.0 mV\)"):
         crosscheck.compare(Ramp(8e-6, DC.vlh + 0.003, DC.vhl - 0.003), DC)
+
+
+def test_unknown_corner_fails(capsys):
+    assert hysteresis.main(["dh_stbuf_1", "--netlist", str(EXTRACTED), "--corner", "nokit"]) == 1
+    assert "no corner nokit" in capsys.readouterr().err
