@@ -289,9 +289,10 @@ and a fresh review of the changes filed the five findings of Table 3.
        grid has edges at 0.1975 and 0.7425 um, which the kit deck reports as
        off grid. A contact centred on a half grid step came out 0.16 x
        0.165 um, a contact bar to the deck.
-     - Geometry in whole grid units, every shape at its drawn size, and a
-       shape of an odd number of grid units placed by the edge that faces its
-       tight rule.
+     - Geometry in whole grid units and every shape at its drawn size. A
+       shape of an odd number of grid units sits half a step right of its
+       column's centre, and every spacing is computed from its real edges, so
+       one side of it may keep one grid step more than the rule.
      - tests/test_layout.py (every edge of the built cell on the grid, every
        contact 0.16 um square, and the half-step case)
      - covered, step 2
