@@ -20,14 +20,15 @@ from dehyst.layout.rules import kit_root
 from dehyst.sim.corners import CornerError, read_corners
 from dehyst.sim.logic import Function, LogicError, when
 from dehyst.sim.runner import SimError, models_folder, run, subckt_ports
+from dehyst.views.verilog import LOAD_PF, SLEW_NS
 
 GENERATOR = "dehyst.sim.characterise"
 LIBERTY   = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TEMPLATE  = "TIMING_DELAY_7x7ds1"
 
-# pin capacitance point, ns and pF
-REFERENCE_SLEW = 0.0966
-REFERENCE_LOAD = 0.0234
+# pin capacitance taken at the Verilog grid point
+REFERENCE_SLEW = SLEW_NS
+REFERENCE_LOAD = LOAD_PF
 
 # input ramp and settling window, s and s per pF
 RAMP_START    = 50e-12

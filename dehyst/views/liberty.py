@@ -12,6 +12,7 @@ from pathlib import Path
 
 from dehyst.layout.measure import MeasureError, read_cell
 from dehyst.layout.rules import RuleError, read_layers
+from dehyst.sim.characterise import read_grid
 from dehyst.sim.corners import CornerError, read_corners
 from dehyst.sim.logic import Function, LogicError, when as when_of
 
@@ -27,8 +28,7 @@ PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+SLEWS, LOADS = (tuple(index) for index in read_grid())
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
