@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   ?= dh_stbuf_1
+CELLS   ?= dh_stbuf_1 dh_stdly2_1
 CELL    ?= $(CELLS)
 CORNERS ?= tt ss
 JOBS    ?= $(shell nproc)
@@ -20,7 +20,7 @@ VERILOG   := $(CELLS:%=build/verilog/%.v)
 LAYOUT    := $(wildcard dehyst/layout/*.py)
 SIM       := $(wildcard dehyst/sim/*.py)
 
-.PHONY: all gds lef extract char lib verilog views crosscheck test check clean
+.PHONY: all gds lef extract char lib verilog views crosscheck test cases check clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract lib verilog
@@ -72,6 +72,11 @@ crosscheck: build/extracted/dh_stbuf_1.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
+# DRC and LVS of the generator's technique cases
+cases:
+	$(PYTHON) -m tests.build_cases build/cases
+	signoff run signoff/cases.toml --only drc,lvs
+
 # each stage prints its wall time
 STAGE = /usr/bin/time -f "stage $(1): %e s"
 
@@ -79,6 +84,7 @@ STAGE = /usr/bin/time -f "stage $(1): %e s"
 check:
 	$(call STAGE,build) $(MAKE) all
 	$(call STAGE,unit tests) $(MAKE) test
+	$(call STAGE,generator cases) $(MAKE) cases
 	$(call STAGE,hysteresis cross-check) $(MAKE) crosscheck
 	$(call STAGE,signoff run) signoff run $(CONFIG)
 

@@ -150,7 +150,7 @@ work started.
 =============================
 
 A second review of the plan filed the cases R2-1 and R2-2 of Table 2. R2-1 was
-checked with the schematic probes of Section 4, and R2-2 by reading the build
+checked with the schematic probes of Section 6, and R2-2 by reading the build
 order against the text of ``signoff help spec``. The third case, ramp-check,
 came from a scratch probe of the cross-check that compares a triangular
 transient with the DC sweep.
@@ -258,8 +258,9 @@ and a fresh review of the changes filed the five findings of Table 3.
        by layer pair alone cannot say this.
      - Spacing keyed also by width class and parallel run length, and the
        8-site order checked again with 0.22 um at the band edges.
-     - a unit test that draws a bridge beside a rail, and signoff drc
-     - open, step 3
+     - tests/test_generator_cases.py (a bridge beside each rail at exactly
+       M1.e), dh_stbuf_1's pmid and nmid bridges in signoff drc
+     - covered, step 3
    * - DR14
      - medium
      - A fixed 10 ps time step at ff. A Schmitt buffer with 18.6 ps input
@@ -298,10 +299,138 @@ and a fresh review of the changes filed the five findings of Table 3.
      - covered, step 2
 
 
-4. Probe results
+5. Review of the generator in parts
+===================================
+
+The generator was rebuilt in parts with the drawing techniques of the kit's
+cells (doc/generator.rst). A fresh review, given only the library
+specification and that document, filed the twelve findings of Table 4. It
+probed seven of them with small layouts in the kit's DRC deck.
+
+.. list-table:: Table 4. Findings G1 to G12.
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - G1
+     - high
+     - Stepped Activ with contacts in the wide column. If the step sits
+       Gat.d from the narrow finger and the contacts Cnt.f from it, a contact
+       is enclosed by 0.04 um, below Cnt.c.
+     - The wide column's Activ piece encloses its contacts by Cnt.c, and the
+       narrow finger's end cap keeps Gat.d from that piece, so the contact
+       column sits 0.285 um from the narrow finger's centre.
+     - tests/test_generator_cases.py (stepped case) and the generator cases'
+       signoff drc
+     - covered, step 3
+   * - G2
+     - high
+     - A step at an uncontacted series node leaves the wide finger's
+       diffusion 0.11 um past its gate, below Act.c.
+     - Refused: fingers of unequal width may not meet at a bare column.
+     - tests/test_layout.py (LayoutError)
+     - covered, step 3
+   * - G3
+     - high
+     - A split column with a gate contact for each row in a narrow gap. The
+       two poly pads overlap and short the two gate nets, and DRC sees no
+       Gat.b error between merged shapes.
+     - Poly of two nets in one column closer than Gat.b stops the build. In
+       the 3.78 um row with the template's bands the low and high pads are
+       0.22 um apart.
+     - tests/test_layout.py (pads too close) and the split-gate case through
+       signoff drc and lvs
+     - covered, step 3
+   * - G4
+     - high
+     - Gap levels that overlap. Two wires of different nets at neighbouring
+       levels run closer than M1.b, and the crossing check compared a wire
+       only with column shapes.
+     - Wires are also checked against each other and against the rails with
+       the spacing table. The low and high levels keep M1.b between wires
+       when both carry gate contacts; mid touches both and serves a column
+       region that neither uses.
+     - tests/test_layout.py (two wires too close) and dh_stbuf_1 in signoff
+       drc
+     - covered, step 3
+   * - G5
+     - high
+     - Notches between shapes of one net. A landing 0.10 um from its own
+       strap, or a poly bar beside a pad on the same finger, fails M1.b or
+       Gat.b as a notch.
+     - Compaction keeps one net's Metal1 either overlapping or M1.b apart.
+       Wires, gate-contact Metal1 and landings of a gap level have one
+       height, so they merge flush. A column refuses a notch between its own
+       pads, and a bar refuses one beside a pad.
+     - tests/test_layout.py (notch cases) and the cases' signoff drc
+     - covered, step 3
+   * - G6
+     - medium
+     - A 0.29 um square landing is below M1.d (0.09 um2).
+     - A landing is as tall as its wire and as wide as Via1 with V1.c1 and
+       the M1.d area need, 0.35 by 0.26 um.
+     - tests/test_layout.py and signoff drc
+     - covered, step 3
+   * - G7
+     - medium
+     - A landing at x = 0 or at the cell width sticks out of the cell, and
+       two pins on one grid x share a Metal2 track.
+     - Pins sit from 0.48 um inwards, inside the cell's reach, and each pin
+       takes its own grid x.
+     - tests/test_layout.py; pin access in the routed block
+     - built in step 3, routed block open in step 4
+   * - G8
+     - medium
+     - A long P finger over a short N finger puts the P and N contacts of one
+       column at different x.
+     - One x for each column. Each row's contact keeps Cnt.f from its own
+       finger, so the shorter finger's side keeps more.
+     - tests/test_generator_cases.py (long P case) and the cases' signoff
+       drc and lvs
+     - covered, step 3
+   * - G9
+     - medium
+     - A finger under 0.30 um wide, or a column under another net's bridge,
+       can leave no room for a whole contact.
+     - The build stops naming the column. Dog-bone Activ is not drawn.
+     - tests/test_layout.py (LayoutError)
+     - covered, step 3
+   * - G10
+     - medium
+     - Technique tests that only check that a layout builds pass on a
+       wrong layout.
+     - Each technique case has a hand-written CDL and goes through signoff
+       drc and lvs (signoff/cases.toml, ``make cases``). The bridge test
+       checks where the generator draws the bridge, as the Cnt.b test does
+       for F3; the deck judges it.
+     - ``make cases`` in CI
+     - covered, step 3
+   * - G11
+     - low
+     - W / ng off the grid, or a pad centred on an odd length, lands off the
+       grid.
+     - W / ng must be whole grid steps, and every shape is drawn in whole
+       steps.
+     - tests/test_layout.py
+     - covered, step 3
+   * - G12
+     - low
+     - A 3.3 V row on the same spacing table would miss Gat.b1, NW.c1,
+       NW.d1, pSD.i1 and pSD.j1.
+     - Each row object holds its own spacing table.
+     - the 3.3 V row
+     - open, step 8
+
+
+6. Probe results
 ================
 
-Table 4 gives the thresholds from doc/probes/stnand2_tied.sp and
+Table 5 gives the thresholds from doc/probes/stnand2_tied.sp and
 doc/probes/stnor2_tied.sp, run on 2026-12-19 with ngspice 45 on schematic
 netlists at tt (1.20 V, 25 C). Each input state was swept up and down in DC
 steps of 1 mV, and a threshold is the swept input voltage at the output's
@@ -312,7 +441,7 @@ of 0.42/0.13 um and P1 = P2 = 1.12/0.13 um. The NOR2 has P devices of
 at its non-controlling level (VDD for the NAND2, VSS for the NOR2). The ss
 corner was not probed.
 
-.. table:: Table 4. Schematic thresholds at tt, one input and both inputs swept.
+.. table:: Table 5. Schematic thresholds at tt, one input and both inputs swept.
 
    ======  ==========  =====  =========  =========  ==========  ===========
    Gate    Feedback    Swept  V_LH (mV)  V_HL (mV)  Width (mV)  Margin (mV)

@@ -7,7 +7,7 @@ MACRO dh_stbuf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dh_stbuf_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 3.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -15,7 +15,7 @@ MACRO dh_stbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.4 1.28 0.56 2.16 ;
+        RECT 1.03 1.83 1.7 2.09 ;
     END
   END A
   PIN X
@@ -23,7 +23,8 @@ MACRO dh_stbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.24 0.5 4.4 3.28 ;
+        RECT 0.18 0.5 0.34 3.28 ;
+        RECT 0.34 1.83 0.655 2.09 ;
     END
   END X
   PIN VDD
@@ -32,10 +33,9 @@ MACRO dh_stbuf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
-        RECT 1.76 2.34 1.92 3.56 ;
-        RECT 2.78 0.82 2.94 3.56 ;
-        RECT 3.63 2.34 3.79 3.56 ;
+        RECT 0 3.56 3.84 4 ;
+        RECT 0.775 2.34 0.935 3.56 ;
+        RECT 3.325 0.82 3.485 3.56 ;
     END
   END VDD
   PIN VSS
@@ -44,22 +44,22 @@ MACRO dh_stbuf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
-        RECT 1.76 0.22 1.92 1.1 ;
-        RECT 3.12 0.22 3.28 2.71 ;
-        RECT 3.63 0.22 3.79 1.1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0.775 0.22 0.935 1.1 ;
+        RECT 2.985 0.22 3.145 2.71 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.74 0.5 0.9 3.28 ;
-      RECT 0.9 1.64 2.195 1.8 ;
-      RECT 1.25 0.5 1.41 1.28 ;
-      RECT 1.25 1.28 2.27 1.44 ;
-      RECT 1.25 2 2.27 2.16 ;
-      RECT 1.25 2.16 1.41 3.28 ;
-      RECT 2.27 0.82 2.43 1.44 ;
-      RECT 2.27 2 2.43 2.71 ;
+      RECT 0.52 1.31 1.88 1.57 ;
+      RECT 1.285 0.44 2.645 0.6 ;
+      RECT 1.285 0.6 1.445 1.1 ;
+      RECT 1.285 2.34 1.445 3.18 ;
+      RECT 1.285 3.18 2.39 3.34 ;
+      RECT 1.88 0.78 2.04 3 ;
+      RECT 2.04 1.31 2.805 1.57 ;
+      RECT 2.39 2.45 2.55 3.34 ;
+      RECT 2.645 0.44 2.805 1.08 ;
   END
 END dh_stbuf_1
 

@@ -7,25 +7,91 @@ from pathlib import Path
 
 import pytest
 
-from dehyst.layout.cell import Cell, cut, diff, gate, pin
-from dehyst.layout.devices import TOLERANCE, DeviceRules, centred, grid_units
+from dehyst.layout.cell import RAILS, Cell, cut, diff, gate, pin
+from dehyst.layout.devices import TOLERANCE, centred, grid_units
 from dehyst.layout.generator import Generator, LayoutError, build, load_cell
 from dehyst.layout.measure import MeasureError, least_gap, read_cell, shapes_on
 from dehyst.layout.rules import RuleError, Rules, read_layers
-from dehyst.layout.template import PIN_PITCH, SITE_WIDTH
+from dehyst.layout.template import HEIGHT, PIN_PITCH, SITE_WIDTH
 from tests.conftest import CASES
 
 CELLS = Path(__file__).parents[1] / "dehyst" / "cells"
-SIZE_KEYWORDS = {"w", "l"}
+SIZE_KEYWORDS = {"w", "l", "ng"}
 
 
 # ==============================================================================
-# Contact spacing drawn at its minimum (fault F3)
+# Shapes read back from a GDS
+# ==============================================================================
+
+def drawn(gds, name):
+    """Boxes by layer and labels of a cell, in database units."""
+    layout, cell = read_cell(gds, name)
+    boxes, labels = [], []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.append((shape.text.string, shape.text.trans.disp.x, shape.text.trans.disp.y))
+                continue
+            polygon = shape.polygon
+            assert polygon.area() == polygon.bbox().area(), f"{info} shape {polygon} is not a box"
+            boxes.append(((info.layer, info.datatype), polygon.bbox()))
+    return layout.dbu, boxes, labels
+
+
+def check_grid_and_contacts(gds, name, rules):
+    dbu, boxes, labels = drawn(gds, name)
+    step = round(rules["grid"] / dbu)
+    side = round(rules["Cnt.a"] / dbu)
+    cont = read_layers()["Cont"]
+    assert [box for layer, box in boxes if layer == cont]
+    for layer, box in boxes:
+        for edge in (box.left, box.bottom, box.right, box.top):
+            assert edge % step == 0, f"{layer} {box} is off the grid"
+        if layer == cont:
+            assert (box.width(), box.height()) == (side, side), f"Cont {box}"
+    for text, x, y in labels:
+        assert x % step == 0 and y % step == 0, f"label {text} at {x}, {y} is off the grid"
+    return dbu, boxes
+
+
+def diffusion_contact_columns(gds, name):
+    """Contacts on device Activ, grouped by column x and row, bottom to top."""
+    dbu, boxes, _ = drawn(gds, name)
+    layers = read_layers()
+    activ = [box for layer, box in boxes if layer == layers["Activ"]]
+    height = round(HEIGHT / dbu)
+    columns = {}
+    for layer, box in boxes:
+        if layer != layers["Cont"] or box.center().y in (0, height):
+            continue
+        if any(area.contains(box.p1) and area.contains(box.p2) for area in activ):
+            row = "p" if box.center().y > height // 2 else "n"
+            columns.setdefault((box.center().x, row), []).append(box)
+    return dbu, {key: sorted(found, key=lambda box: box.bottom) for key, found in sorted(columns.items())}
+
+
+def contact_gaps(column):
+    return [upper.bottom - lower.top for lower, upper in zip(column, column[1:])]
+
+
+# ==============================================================================
+# Spaces drawn at their rule (fault F3)
 # ==============================================================================
 
 def test_contacts_drawn_exactly_at_cnt_b(stbuf_gds):
     contacts = shapes_on(stbuf_gds, "dh_stbuf_1", read_layers()["Cont"])
     assert least_gap(contacts) == pytest.approx(Rules()["Cnt.b"], abs=1e-9)
+
+
+def test_each_diffusion_column_packs_its_contacts_at_cnt_b(stbuf_gds):
+    # these are the gaps that F3 narrows
+    dbu, columns = diffusion_contact_columns(stbuf_gds, "dh_stbuf_1")
+    space = round(Rules()["Cnt.b"] / dbu)
+    packed = {key: column for key, column in columns.items() if len(column) > 1}
+    assert len(packed) >= 4
+    for key, column in packed.items():
+        assert set(contact_gaps(column)) == {space}, key
 
 
 def test_metal_drawn_exactly_at_m1_b(stbuf_gds):
@@ -76,16 +142,24 @@ def test_measure_of_absent_cell_or_layer_fails(stbuf_gds):
 
 
 # ==============================================================================
-# Placement
+# Width, pins and rebuild
 # ==============================================================================
 
-def test_width_is_whole_sites_and_pins_on_grid():
+def test_width_is_whole_sites_and_at_most_eight():
     generator = build("dh_stbuf_1")
-    assert generator.width % generator.units(SITE_WIDTH, "site") == 0
-    pins = [placed for placed in generator.placed if placed.pin]
-    assert {placed.pin for placed in pins} == {"A", "X"}
-    for placed in pins:
-        assert placed.x % generator.units(PIN_PITCH, "pin pitch") == 0
+    site = generator.units(SITE_WIDTH, "site")
+    assert generator.width % site == 0
+    assert generator.width <= 8 * site
+    assert generator.row.um(generator.width) <= round(8 * SITE_WIDTH, 6)
+
+
+def test_signal_pin_labels_sit_on_the_pin_grid(stbuf_gds):
+    dbu, _, labels = drawn(stbuf_gds, "dh_stbuf_1")
+    signals = {text: x for text, x, _ in labels if text not in RAILS}
+    assert set(signals) == {"A", "X"}
+    pitch = round(PIN_PITCH / dbu)
+    for text, x in signals.items():
+        assert x % pitch == 0, f"pin {text} at x = {x * dbu} um"
 
 
 def test_columns_sit_on_whole_grid_steps():
@@ -100,44 +174,201 @@ def test_rebuild_is_byte_identical(tmp_path):
     assert first.read_bytes() == second.read_bytes()
 
 
-def small_cell(sticks):
+# ==============================================================================
+# Descriptions the generator refuses
+# ==============================================================================
+
+def inverter(sticks, wires=(("A", "mid"),)):
     cell = Cell("dh_case", ports=["A", "Y", "VDD", "VSS"])
     cell.pmos("P1", "Y", "A", "VDD", w=1.12, l=0.13)
     cell.nmos("N1", "Y", "A", "VSS", w=0.74, l=0.13)
     cell.sticks = sticks
+    for net, level in wires:
+        cell.wire(net, level)
     return cell
 
 
-def test_plain_inverter_places():
-    cell = small_cell([pin("A"), diff("VDD", "VSS"), gate("P1", "N1"), diff("Y", "Y")])
-    Generator(cell).build()
+def plain_inverter():
+    return inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("Y", "Y"),
+                     pin("Y", "low")], wires=[("A", "mid"), ("Y", "low")])
+
+
+def test_plain_inverter_builds():
+    Generator(plain_inverter()).build()
 
 
 def test_device_between_wrong_nets_stops():
-    cell = small_cell([pin("A"), diff("VDD", "VSS"), gate("P1", "N1"), diff("VDD", "Y")])
-    with pytest.raises(LayoutError, match="P1 sits between VDD and VDD"):
+    cell = inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("VDD", "Y")])
+    with pytest.raises(LayoutError, match="dh_case: P1 sits between VDD and VDD, not Y and VDD"):
         Generator(cell).build()
 
 
 def test_island_ending_on_a_gate_stops():
-    cell = small_cell([pin("A"), diff("VDD", "VSS"), gate("P1", "N1"), cut()])
-    with pytest.raises(LayoutError, match="start and end on diffusion"):
+    cell = inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), cut()])
+    with pytest.raises(LayoutError, match="p island must start and end on a contacted diffusion"):
         Generator(cell).build()
 
 
-def test_rail_strap_into_a_contact_stops():
-    """N2's VDD strap has to cross P2's contacted VSS column."""
-    cell = small_cell([pin("A"), diff("Y", "Y"), gate("P1", "N1"), diff("VDD", "VSS"), cut(),
-                       diff("VSS", "VDD"), gate("P2", "N2"), diff("Y", "Y")])
+def test_diffusion_columns_touching_without_a_gate_stop():
+    cell = inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("Y", "Y"),
+                     diff("Y", "Y")])
+    with pytest.raises(LayoutError, match=r"p diffusion columns touch with no gate between; put a cut\(\)"):
+        Generator(cell).build()
+
+
+def test_rail_strap_into_a_contact_of_its_column_stops():
+    # P2's VSS strap runs down to its rail through N2's Y contact below it
+    cell = inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("Y", "Y"), cut(),
+                     diff("Y", "VSS"), gate("P2", "N2"), diff("VSS", "Y")])
     cell.pmos("P2", "Y", "A", "VSS", w=1.12, l=0.13)
-    cell.nmos("N2", "VDD", "A", "Y", w=0.74, l=0.13)
-    with pytest.raises(LayoutError, match="dh_case: VDD strap of column 5 runs into a contact"):
+    cell.nmos("N2", "Y", "A", "VSS", w=0.74, l=0.13)
+    with pytest.raises(LayoutError, match="dh_case: Metal1 of VSS and Y meet in column 7"):
         Generator(cell).build()
 
 
-def test_gate_without_contact_stops():
-    cell = small_cell([diff("VDD", "VSS"), gate("P1", "N1"), diff("Y", "Y")])
-    with pytest.raises(LayoutError, match="no contact"):
+def test_gate_net_without_contact_stops():
+    cell = inverter([diff("VDD", "VSS"), gate("P1", "N1"), diff("Y", "Y")], wires=())
+    with pytest.raises(LayoutError, match="dh_case: gate net A has no contact"):
+        Generator(cell).build()
+
+
+def test_wire_crossing_a_strap_stops():
+    # Y's strap joins its P and N contacts through the gap, across A's wire
+    cell = inverter([pin("A", "mid"), diff("Y", "Y"), gate("P1", "N1", at="mid"), diff("VDD", "VSS")])
+    with pytest.raises(LayoutError, match="dh_case: wire of A at mid crosses Y in column 1"):
+        Generator(cell).build()
+
+
+def test_poly_bar_crossing_a_gate_stops():
+    cell = Cell("dh_case", ports=["A", "B", "Y", "VDD", "VSS"])
+    cell.pmos("P1", "Y", "A", "VDD", w=1.12, l=0.13)
+    cell.pmos("P2", "VDD", "B", "Y", w=1.12, l=0.13)
+    cell.pmos("P3", "Y", "A", "VDD", w=1.12, l=0.13)
+    cell.nmos("N1", "Y", "A", "VSS", w=0.74, l=0.13)
+    cell.nmos("N2", "VSS", "B", "Y", w=0.74, l=0.13)
+    cell.nmos("N3", "Y", "A", "VSS", w=0.74, l=0.13)
+    cell.sticks = [diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("Y", "Y"), gate("P2", "N2", at="high"),
+                   diff("VDD", "VSS"), gate("P3", "N3"), diff("Y", "Y")]
+    cell.poly("A", "low", ["P1", "P3"])
+    with pytest.raises(LayoutError, match="dh_case: poly bar of A at low crosses the gate of B in column 3"):
+        Generator(cell).build()
+
+
+def test_net_in_two_unconnected_pieces_stops():
+    cell = inverter([diff("Y", "Y"), gate("P1", "N1", at="mid"), diff("VDD", "VSS"), gate("P2", "N2", at="mid"),
+                     diff("Y", "Y")])
+    cell.pmos("P2", "Y", "A", "VDD", w=1.12, l=0.13)
+    cell.nmos("N2", "Y", "A", "VSS", w=0.74, l=0.13)
+    with pytest.raises(LayoutError, match="dh_case: net Y is drawn in 2 unconnected pieces"):
+        Generator(cell).build()
+
+
+def test_port_without_pin_stops():
+    cell = inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("Y", "Y")])
+    with pytest.raises(LayoutError, match="dh_case: port Y has no pin"):
+        Generator(cell).build()
+
+
+def two_finger_inverter(p_width, n_width, pin_level="high"):
+    cell = inverter([diff("Y", "Y"), gate("P1", "N1", at="high"), pin("A", pin_level), diff("VDD", "VSS"),
+                     gate("P1", "N1", at="high"), diff("Y", "Y"), pin("Y", "low")],
+                    wires=[("A", "high"), ("Y", "low")])
+    cell.pmos("P1", "Y", "A", "VDD", w=p_width, l=0.13, ng=2)
+    cell.nmos("N1", "Y", "A", "VSS", w=n_width, l=0.13, ng=2)
+    return cell
+
+
+def test_two_finger_inverter_builds():
+    Generator(two_finger_inverter(2.24, 1.48)).build()
+
+
+def test_width_not_splitting_into_fingers_on_the_grid_stops():
+    cell = two_finger_inverter(2.245, 1.48)
+    with pytest.raises(LayoutError, match=r"dh_case: P1 W of 2\.245 um does not split into 2 fingers on the grid"):
+        Generator(cell).build()
+
+
+def test_finger_count_other_than_ng_stops():
+    cell = plain_inverter()
+    cell.pmos("P1", "Y", "A", "VDD", w=2.24, l=0.13, ng=2)
+    with pytest.raises(LayoutError, match="dh_case: P1 has 1 fingers drawn and ng=2"):
+        Generator(cell).build()
+
+
+def test_bare_column_between_unequal_fingers_stops():
+    cell = Cell("dh_case", ports=["A", "B", "Y", "VDD", "VSS"])
+    cell.pmos("P1", "Y", "A", "pmid", w=1.12, l=0.13)
+    cell.pmos("P2", "pmid", "B", "VDD", w=0.55, l=0.13)
+    cell.nmos("N1", "Y", "A", "VSS", w=0.74, l=0.13)
+    cell.nmos("N2", "Y", "B", "VSS", w=0.74, l=0.13)
+    cell.sticks = [pin("A", "mid"), diff("Y", "Y"), gate("P1", "N1", at="mid"), diff(".", "VSS"),
+                   gate("P2", "N2", at="mid"), diff("VDD", "Y"), pin("B", "mid")]
+    cell.wire("A", "mid")
+    cell.wire("B", "mid")
+    with pytest.raises(LayoutError, match="dh_case: fingers of unequal width meet at the bare column 3"):
+        Generator(cell).build()
+
+
+def split_column(widening):
+    """P on S over N on SB, pads at high and low; wider devices narrow the gap between them."""
+    cell = Cell("dh_case", ports=["S", "SB", "Y", "VDD", "VSS"])
+    cell.pmos("P1", "Y", "S", "VDD", w=round(1.12 + widening, 3), l=0.13)
+    cell.nmos("N1", "Y", "SB", "VSS", w=0.74, l=0.13)
+    cell.sticks = [pin("S", "high"), pin("SB", "low"), diff("VDD", "VSS"),
+                   gate("P1", "N1", at={"p": "high", "n": "low"}), diff("Y", "Y"), pin("Y", "mid")]
+    cell.wire("S", "high")
+    cell.wire("SB", "low")
+    cell.wire("Y", "mid")
+    return cell
+
+
+def test_split_pads_at_gat_b_build(tmp_path):
+    rules = Rules()
+    gds = tmp_path / "dh_case.gds"
+    Generator(split_column(0.04)).build().write(gds)
+    poly = shapes_on(gds, "dh_case", read_layers()["GatPoly"])
+    assert least_gap(poly) == pytest.approx(rules["Gat.b"], abs=1e-9)
+
+
+def test_split_pads_one_step_inside_gat_b_stop():
+    with pytest.raises(LayoutError, match="dh_case: GatPoly of S and SB meet in column 3"):
+        Generator(split_column(0.045)).build()
+
+
+def test_split_pads_with_their_metal_too_close_stop():
+    with pytest.raises(LayoutError, match="dh_case: Metal1 of S and SB meet in column 3"):
+        Generator(split_column(0.1)).build()
+
+
+def test_wire_at_unknown_level_stops():
+    cell = plain_inverter()
+    cell.wires[0] = ("A", "middle", None)
+    with pytest.raises(LayoutError, match="dh_case: wire of A at unknown level 'middle'"):
+        Generator(cell).build()
+
+
+def test_gate_contact_at_unknown_level_stops():
+    cell = plain_inverter()
+    cell.sticks[2] = gate("P1", "N1", at="middle")
+    with pytest.raises(LayoutError, match=r"dh_case: gate contact of P1 at 'middle', not one of \['high', 'mid', 'low'\]"):
+        Generator(cell).build()
+
+
+def test_gate_contact_in_unknown_row_stops():
+    with pytest.raises(ValueError, match=r"gate contact rows \['x'\] are not p or n"):
+        gate("P1", "N1", at={"p": "high", "x": "low"})
+
+
+def test_poly_bar_at_unknown_level_stops():
+    cell = plain_inverter()
+    cell.poly("A", "p_edge", ["P1", "N1"])
+    with pytest.raises(LayoutError, match=r"dh_case: poly bar of A at 'p_edge', not one of"):
+        Generator(cell).build()
+
+
+def test_pin_at_unknown_level_stops():
+    cell = two_finger_inverter(2.24, 1.48, pin_level="middle")
+    with pytest.raises(LayoutError, match="dh_case: pin A at unknown level 'middle'"):
         Generator(cell).build()
 
 
@@ -146,7 +377,8 @@ def test_gate_without_contact_stops():
 # ==============================================================================
 
 # generator rules moved one grid step in the tests below
-STEP_RULES = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.f", "M1.a", "M1.b", "M1.c1", "Gat.b", "Gat.c", "Act.b"]
+STEP_RULES = ["Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "M1.a", "M1.b", "M1.c1", "M1.e",
+              "Gat.b", "Gat.c", "Gat.d", "Act.b", "V1.a", "V1.c1"]
 
 
 def shifted(rule, steps):
@@ -156,53 +388,14 @@ def shifted(rule, steps):
     return rules
 
 
-def drawn(gds, name):
-    """Boxes by layer and label points of a cell, in database units."""
-    layout, cell = read_cell(gds, name)
-    boxes, points = [], []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                points.append((shape.text.trans.disp.x, shape.text.trans.disp.y))
-                continue
-            polygon = shape.polygon
-            assert polygon.area() == polygon.bbox().area(), f"{info} shape {polygon} is not a box"
-            boxes.append(((info.layer, info.datatype), polygon.bbox()))
-    return layout.dbu, boxes, points
-
-
-def check_grid_and_contacts(gds, name, rules):
-    dbu, boxes, points = drawn(gds, name)
-    step = round(rules["grid"] / dbu)
-    side = round(rules["Cnt.a"] / dbu)
-    cont = read_layers()["Cont"]
-    assert [box for layer, box in boxes if layer == cont]
-    for layer, box in boxes:
-        for edge in (box.left, box.bottom, box.right, box.top):
-            assert edge % step == 0, f"{layer} {box} is off the grid"
-        if layer == cont:
-            assert (box.width(), box.height()) == (side, side), f"Cont {box}"
-    for x, y in points:
-        assert x % step == 0 and y % step == 0, f"label at {x}, {y} is off the grid"
-    return dbu, boxes
-
-
 def test_every_edge_on_the_grid_and_every_contact_square(stbuf_gds):
     check_grid_and_contacts(stbuf_gds, "dh_stbuf_1", Rules())
 
 
+@pytest.mark.parametrize("steps", [-1, 1])
 @pytest.mark.parametrize("rule", STEP_RULES)
-def test_rule_one_grid_step_lower_still_builds(rule, tmp_path):
-    rules = shifted(rule, -1)
-    gds = tmp_path / "dh_stbuf_1.gds"
-    Generator(load_cell("dh_stbuf_1"), rules=rules).build().write(gds)
-    check_grid_and_contacts(gds, "dh_stbuf_1", rules)
-
-
-@pytest.mark.parametrize("rule", STEP_RULES)
-def test_rule_one_grid_step_higher_still_builds(rule, tmp_path):
-    rules = shifted(rule, 1)
+def test_rule_one_grid_step_off_still_builds_on_the_grid(rule, steps, tmp_path):
+    rules = shifted(rule, steps)
     gds = tmp_path / "dh_stbuf_1.gds"
     Generator(load_cell("dh_stbuf_1"), rules=rules).build().write(gds)
     check_grid_and_contacts(gds, "dh_stbuf_1", rules)
@@ -217,29 +410,23 @@ def test_space_one_grid_step_lower_is_drawn_at_its_value(rule, layer, tmp_path):
     assert least_gap(shapes) == pytest.approx(rules[rule], abs=1e-9)
 
 
-def test_gate_contact_centred_on_a_half_step_stays_square(tmp_path):
-    """With Cnt.b one step lower the middle track's centre falls on a half step."""
+def test_contact_columns_follow_cnt_b_one_step_lower(tmp_path):
     rules = shifted("Cnt.b", -1)
-    generator = Generator(load_cell("dh_stbuf_1"), rules=rules).build()
-    lower, upper = generator.track_y["lower"], generator.track_y["upper"]
-    assert (lower[0] + upper[1]) % 2 == 1
-
     gds = tmp_path / "dh_stbuf_1.gds"
-    generator.write(gds)
-    dbu, boxes = check_grid_and_contacts(gds, "dh_stbuf_1", rules)
-    scale = round(rules["grid"] / dbu)
-    between = [box for layer, box in boxes if layer == read_layers()["Cont"]
-               and box.bottom > lower[1] * scale and box.top < upper[0] * scale]
-    assert len(between) == 2
-    side = round(rules["Cnt.a"] / dbu)
-    assert all((box.width(), box.height()) == (side, side) for box in between)
+    Generator(load_cell("dh_stbuf_1"), rules=rules).build().write(gds)
+    dbu, columns = diffusion_contact_columns(gds, "dh_stbuf_1")
+    space = round(rules["Cnt.b"] / dbu)
+    packed = [column for column in columns.values() if len(column) > 1]
+    assert packed
+    assert all(set(contact_gaps(column)) == {space} for column in packed)
 
 
 def odd_length_inverter():
-    cell = Cell("dh_case", ports=["A", "Y", "VDD", "VSS"])
-    cell.pmos("P1", "Y", "A", "VDD", w=1.12, l=0.135)
-    cell.nmos("N1", "Y", "A", "VSS", w=0.74, l=0.135)
-    cell.sticks = [pin("A"), diff("Y", "Y"), gate("P1", "N1"), diff("VDD", "VSS")]
+    """Two fingers of 0.135 um on either side of the rail column, which nothing else holds off."""
+    cell = inverter([diff("Y", "Y"), gate("P1", "N1", at="high"), diff("VDD", "VSS"), gate("P1", "N1", at="high"),
+                     pin("A", "high"), diff("Y", "Y"), pin("Y", "low")], wires=[("A", "high"), ("Y", "low")])
+    cell.pmos("P1", "Y", "A", "VDD", w=2.24, l=0.135, ng=2)
+    cell.nmos("N1", "Y", "A", "VSS", w=1.48, l=0.135, ng=2)
     return cell
 
 
@@ -248,24 +435,20 @@ def test_odd_gate_length_keeps_its_length_and_contact_space(tmp_path):
     gds = tmp_path / "dh_case.gds"
     Generator(odd_length_inverter(), rules=rules).build().write(gds)
     dbu, boxes = check_grid_and_contacts(gds, "dh_case", rules)
+    layers = read_layers()
 
     length = round(0.135 / dbu)
-    poly = [box for layer, box in boxes if layer == read_layers()["GatPoly"]]
-    (finger,) = [box for box in poly if box.height() > box.width() and box.width() == length]
-    contacts = [box for layer, box in boxes if layer == read_layers()["Cont"]
-                and box.bottom < finger.top and box.top > finger.bottom]
-    left = min(finger.left - box.right for box in contacts if box.right <= finger.left)
-    right = min(box.left - finger.right for box in contacts if box.left >= finger.right)
-    assert left == right == round(rules["Cnt.f"] / dbu)
-
-
-def test_contact_to_gate_step_differs_by_side_for_odd_lengths():
-    rules = DeviceRules(Rules())
-    contact_to_gate = rules.contact_to_gate
-    assert rules.contact_edges == (-16, 16)
-    assert rules.contact_to_gate_centre(27, gate_right=True) == 16 + contact_to_gate + 13
-    assert rules.contact_to_gate_centre(27, gate_right=False) == 14 + contact_to_gate + 16
-    assert rules.contact_to_gate_centre(26, gate_right=True) == rules.contact_to_gate_centre(26, gate_right=False)
+    activ = [box for layer, box in boxes if layer == layers["Activ"]]
+    poly = [box for layer, box in boxes if layer == layers["GatPoly"]]
+    channels = sorted((box for box in poly if box.width() == length and any(
+        area.contains(box.p1) and area.contains(box.p2) for area in activ)), key=lambda box: box.left)
+    assert len(channels) == 4
+    _, columns = diffusion_contact_columns(gds, "dh_case")
+    for row in ("p", "n"):
+        left, right = [box for box in channels if (box.center().y > round(HEIGHT / dbu) // 2) == (row == "p")]
+        (rail,) = [column for (x, side), column in columns.items() if side == row and left.right < x < right.left]
+        assert {box.left - left.right for box in rail} == {round(rules["Cnt.f"] / dbu)}, row
+        assert {right.left - box.right for box in rail} == {round(rules["Cnt.f"] / dbu)}, row
 
 
 def test_centred_odd_size_leans_right():
@@ -298,7 +481,7 @@ def test_rule_off_the_grid_stops():
 
 
 def test_device_size_off_the_grid_stops():
-    cell = small_cell([pin("A"), diff("VDD", "VSS"), gate("P1", "N1"), diff("Y", "Y")])
+    cell = plain_inverter()
     cell.pmos("P1", "Y", "A", "VDD", w=1.1225, l=0.13)
     with pytest.raises(LayoutError, match=r"dh_case: P1 W of 1\.1225 um is off the 0\.005 um grid"):
         Generator(cell).build()
@@ -309,7 +492,7 @@ def test_device_size_off_the_grid_stops():
 # ==============================================================================
 
 def numeric_literals(source):
-    """Numbers in a description other than device W and L, with line numbers."""
+    """Numbers in a description other than device W, L and ng, with line numbers."""
     tree = ast.parse(source)
     allowed = set()
     for node in ast.walk(tree):
@@ -324,10 +507,14 @@ def numeric_literals(source):
 
 
 def test_descriptions_hold_no_coordinates():
-    descriptions = sorted(CELLS.glob("dh_*.py"))
-    assert descriptions
+    descriptions = sorted(CELLS.glob("dh_*.py")) + sorted(CASES.glob("gen_*.py"))
+    assert len(descriptions) >= 7
     for path in descriptions:
         assert numeric_literals(path.read_text()) == [], path.name
+
+
+def test_scan_allows_finger_counts():
+    assert numeric_literals('cell.pmos("P1", "Y", "A", "VDD", w=2.24, l=0.13, ng=2)') == []
 
 
 def test_scan_finds_a_planted_coordinate():

@@ -17,7 +17,7 @@ def test_abstract_of_stbuf(stbuf_gds, tmp_path):
     write("dh_stbuf_1", stbuf_gds, out)
     text = out.read_text()
     assert text.splitlines()[0].startswith("# dh_stbuf_1.lef written by dehyst/views/lef.py")
-    assert re.search(r"SIZE 4\.8 BY 3\.78 ;", text)
+    assert re.search(r"SIZE 3\.84 BY 3\.78 ;", text)
     assert "SITE CoreSite ;" in text
     for pin, direction in DIRECTIONS.items():
         block = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", text, re.S).group(1)

@@ -109,7 +109,7 @@ def test_cells_sorted_and_output_repeatable(tmp_path, gds, corners):
 
 def test_area_is_the_prboundary(tmp_path, gds, corners):
     cell = block(text_of(tmp_path, gds, corners), "cell (dh_stbuf_1)")
-    assert "    area : 18.144;" in cell.splitlines()
+    assert "    area : 14.5152;" in cell.splitlines()
     assert 'cell_footprint : "stbuf";' in cell
 
 

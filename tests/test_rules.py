@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_rules.py   rule table and layer map lookups
+# test_rules.py   rule table, spacing table and layer map lookups
 # ------------------------------------------------------------------------------
 
 import json
 
 import pytest
 
-from dehyst.layout.rules import RULE_FILE, RULES, RuleError, Rules, kit_root, read_layers
+from dehyst.layout.rules import RULE_FILE, RULES, RuleError, Rules, SpacingTable, kit_root, read_layers
 from tests.conftest import CASES
 
 
@@ -93,3 +93,86 @@ def test_garbled_layer_file_stops():
 def test_layers_of_missing_kit_stop():
     with pytest.raises(RuleError, match="nokit"):
         read_layers(kit="nokit")
+
+
+# ==============================================================================
+# Spacing table
+# ==============================================================================
+
+METAL = {"Metal1"}
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules()
+
+
+@pytest.fixture(scope="module")
+def table(rules):
+    return SpacingTable(rules)
+
+
+def test_metal_of_different_nets_keeps_m1_b(table, rules):
+    assert table.lookup(METAL, METAL, False) == (rules["M1.b"], "M1.b")
+
+
+def test_metal_of_one_net_has_no_space(table):
+    assert table.lookup(METAL, METAL, True) is None
+    assert table.lookup(METAL, METAL, True, width=1.0, run=2.0) is None
+
+
+def test_m1_e_holds_only_past_both_limits(table, rules):
+    wide, long, step = rules["M1.e_w"], rules["M1.e_cr"], rules["grid"]
+    assert table.lookup(METAL, METAL, False, wide, long) == (rules["M1.b"], "M1.b")
+    assert table.lookup(METAL, METAL, False, wide + step, long + step) == (rules["M1.e"], "M1.e")
+
+
+@pytest.mark.parametrize("width_steps, run_steps", [(0, 1), (1, 0), (-1, 1), (1, -1)])
+def test_m1_e_needs_both_keys_past_their_limits(table, rules, width_steps, run_steps):
+    width = rules["M1.e_w"] + width_steps * rules["grid"]
+    run = rules["M1.e_cr"] + run_steps * rules["grid"]
+    assert table.lookup(METAL, METAL, False, width, run) == (rules["M1.b"], "M1.b")
+
+
+def test_kinds_in_either_order_give_one_answer(table, rules):
+    contact = {"Cont", "Cont on Activ"}
+    poly = {"GatPoly", "GatPoly off Activ"}
+    assert table.lookup(contact, poly, False) == table.lookup(poly, contact, False)
+    assert table.lookup(contact, poly, False) == (rules["Cnt.f"], "Cnt.f")
+    assert table.lookup({"Activ"}, poly, True) == table.lookup(poly, {"Activ"}, True) == (rules["Gat.d"], "Gat.d")
+
+
+def test_kinds_that_no_row_pairs_have_no_space(table):
+    assert table.lookup({"Cont"}, METAL, False) is None
+
+
+MADE_UP = [
+    ("Metal1", "Metal1", "different", None, None, "M1.b"),
+    ("Metal1", "Metal1", "any",       None, None, "M1.e"),
+]
+
+
+@pytest.mark.parametrize("rows", [MADE_UP, MADE_UP[::-1]])
+def test_larger_of_two_matching_rows_wins(rules, rows):
+    assert rules["M1.e"] > rules["M1.b"]
+    assert SpacingTable(rules, rows).lookup(METAL, METAL, False) == (rules["M1.e"], "M1.e")
+
+
+@pytest.mark.parametrize("rows", [MADE_UP, MADE_UP[::-1]])
+def test_only_the_row_that_matches_holds(rules, rows):
+    assert SpacingTable(rules, rows).lookup(METAL, METAL, True) == (rules["M1.e"], "M1.e")
+
+
+def test_garbled_nets_key_stops(rules):
+    rows = [("Metal1", "Metal1", "differnt", None, None, "M1.b")]
+    with pytest.raises(RuleError, match=r"spacing row for M1\.b has nets 'differnt'"):
+        SpacingTable(rules, rows)
+
+
+def test_row_of_a_missing_rule_stops(rules):
+    rows = [("Metal1", "Metal1", "different", None, None, "M1.z")]
+    with pytest.raises(RuleError, match=r"rule M1\.z is not in the rule table"):
+        SpacingTable(rules, rows)
+    rows = [("Metal1", "Metal1", "different", "M1.z_w", None, "M1.e")]
+    with pytest.raises(RuleError, match=r"rule M1\.z_w is not in the rule table"):
+        SpacingTable(rules, rows)

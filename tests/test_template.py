@@ -105,12 +105,6 @@ def test_width_rounds_up_to_whole_sites(template):
     assert template.width(4.79) == pytest.approx(4.8)
 
 
-def test_pin_grid(template):
-    assert template.on_pin_grid(0.48) == pytest.approx(0.48)
-    assert template.on_pin_grid(0.481) == pytest.approx(0.96)
-    assert template.on_pin_grid(0.0) == pytest.approx(0.48)
-
-
 def test_tap_contacts_of_odd_size_keep_their_size_on_the_grid():
     rules = Rules()
     grid = rules["grid"]

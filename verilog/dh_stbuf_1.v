@@ -10,8 +10,8 @@ module dh_stbuf_1 (X, A);
 
     // cell_rise and cell_fall at 0.0966 ns input slew and 0.0234 pF load
     specify
-        (posedge A => (X : A)) = (0.183, 0.191);
-        (negedge A => (X : A)) = (0.183, 0.191);
+        (posedge A => (X : A)) = (0.184, 0.192);
+        (negedge A => (X : A)) = (0.184, 0.192);
     endspecify
 
 endmodule

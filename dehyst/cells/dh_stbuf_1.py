@@ -2,14 +2,14 @@
 # dh_stbuf_1.py   Schmitt buffer, drive 1
 # ------------------------------------------------------------------------------
 
-from dehyst.layout.cell import Cell, cut, diff, gate, pin
-
-# ==============================================================================
-# Devices: drain, gate, source; bodies on their rails
-# ==============================================================================
+from dehyst.layout.cell import Cell, column, contact, cut, diff, finger, gate, pin
 
 cell = Cell("dh_stbuf_1", ports=["A", "X", "VDD", "VSS"])
 cell.functions = {"X": "A"}
+
+# ==============================================================================
+# Devices
+# ==============================================================================
 
 # feedback Schmitt stage, A to n1
 cell.pmos("P1", "pmid", "A", "VDD", w=1.12, l=0.13)
@@ -24,28 +24,36 @@ cell.pmos("P4", "X", "n1", "VDD", w=1.12, l=0.13)
 cell.nmos("N4", "X", "n1", "VSS", w=0.74, l=0.13)
 
 # ==============================================================================
-# Stick order, left to right (P row, N row)
+# Stick order
 # ==============================================================================
 
-# P3 and N3 reach the far rail: N3's VDD strap crosses P3's drain where it
-# has no contact, and P3's VSS strap passes right of the N row.
+# The output inverter shares the rail column with P1 and N1. P3 and N3 sit
+# in their own islands at the right end, staggered so that P3's VSS strap
+# passes over N3's finger and N3's VDD strap passes the end of the P row.
 cell.sticks = [
-    pin("A"),
-    diff("n1", "n1"),
-    gate("P2", "N2"),
-    diff("pmid", "nmid"),
-    gate("P1", "N1"),
-    diff("VDD", "VSS"),
-    cut(contact="n1"),
-    diff("pmid", "nmid"),
-    gate("P3", "N3"),
-    diff(".", "VDD"),
-    diff("VSS", None),
-    cut(),
-    diff("VDD", "VSS"),
-    gate("P4", "N4"),
     diff("X", "X"),
+    pin("X", "high"),
+    gate("P4", "N4", at="low"),
+    diff("VDD", "VSS"),
+    gate("P1", "N1", at="high"),
+    diff("pmid", "nmid"),
+    pin("A", "high"),
+    gate("P2", "N2", at="high"),
+    diff("n1", "n1"),
+    cut(),
+    diff("pmid", None),
+    column(p=finger("P3", at="low"), n=contact("nmid")),
+    column(p=contact("VSS"), n=finger("N3")),
+    diff(None, "VDD"),
 ]
 
-# Metal1 tracks between the rows: upper, middle, lower
-cell.tracks = {"pmid": "upper", "n1": "middle", "nmid": "lower"}
+# ==============================================================================
+# Routing
+# ==============================================================================
+
+cell.wire("pmid", "p_edge")
+cell.wire("nmid", "n_edge")
+cell.wire("n1", "low")
+cell.wire("A", "high")
+cell.wire("X", "high")
+cell.poly("n1", "low", ["P3", "N3"])

@@ -5,7 +5,9 @@
 from dataclasses import dataclass, field
 
 RAILS = ("VDD", "VSS")
-MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
+KINDS = {"pmos": "p", "nmos": "n"}
+LEVELS = ("p_edge", "high", "mid", "low", "n_edge")
+GAP = ("high", "mid", "low")
 
 
 @dataclass(frozen=True)
@@ -17,43 +19,90 @@ class Device:
     source: str
     w: float
     l: float
+    ng: int = 1
 
     @property
-    def model(self):
-        return MODELS[self.kind]
+    def row(self):
+        return KINDS[self.kind]
 
     @property
     def body(self):
         return "VDD" if self.kind == "pmos" else "VSS"
 
 
+# ==============================================================================
+# Column items
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Item:
+    kind: str
+    name: object = None
+    at: object = None
+
+
+def contact(net):
+    return Item("contact", net)
+
+
+def bare():
+    return Item("bare")
+
+
+def finger(device, at=None):
+    return Item("finger", device, at)
+
+
+def _diffusion(net):
+    if net is None:
+        return None
+    return bare() if net == "." else contact(net)
+
+
 @dataclass(frozen=True)
 class Column:
-    kind: str
     p: object = None
     n: object = None
-    contact: object = None
+    pin: object = None
+
+    def item(self, row):
+        return getattr(self, row)
 
 
-def pin(net):
-    """Input pin: poly contact and a Metal1 bar across the gap."""
-    return Column("pin", contact=net)
+def pin(net, level):
+    """Pin landing on the net's wire at a level, on the next pin-grid point."""
+    return Column(pin=(net, level))
+
+
+def column(p=None, n=None):
+    return Column(p, n)
+
+
+def cut():
+    """Diffusion break in both rows."""
+    return Column(None, None)
 
 
 def diff(p, n):
-    """Diffusion column: net contacted in each row, '.' for no contact, None for none."""
-    return Column("diff", p=p, n=n)
+    """Diffusion in each row: a net, '.' for no contact, None for none."""
+    return Column(_diffusion(p), _diffusion(n))
 
 
-def gate(p, n):
-    """Gate column: P device and N device on one poly finger."""
-    return Column("gate", p=p, n=n)
+def gate(p, n, at=None):
+    """Fingers in each row. at is a level for one contact, or {'p': level, 'n': level}."""
+    if isinstance(at, dict):
+        unknown = set(at) - {"p", "n"}
+        if unknown:
+            raise ValueError(f"gate contact rows {sorted(unknown)} are not p or n")
+        return Column(p and finger(p, at.get("p")), n and finger(n, at.get("n")))
+    if p:
+        return Column(finger(p, at), n and finger(n))
+    return Column(None, n and finger(n, at))
 
 
-def cut(contact=None):
-    """Diffusion break, with a poly contact for the named gate net."""
-    return Column("cut", contact=contact)
-
+# ==============================================================================
+# Cell
+# ==============================================================================
 
 @dataclass
 class Cell:
@@ -61,23 +110,34 @@ class Cell:
     ports: list
     devices: dict = field(default_factory=dict)
     sticks: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
+    wires: list = field(default_factory=list)
+    bars: list = field(default_factory=list)
     functions: dict = field(default_factory=dict)
     settings: list = field(default_factory=list)
 
-    def pmos(self, name, drain, gate, source, w, l):
-        self.devices[name] = Device(name, "pmos", drain, gate, source, w, l)
+    def pmos(self, name, drain, gate, source, w, l, ng=1):
+        self.devices[name] = Device(name, "pmos", drain, gate, source, w, l, ng)
 
-    def nmos(self, name, drain, gate, source, w, l):
-        self.devices[name] = Device(name, "nmos", drain, gate, source, w, l)
+    def nmos(self, name, drain, gate, source, w, l, ng=1):
+        self.devices[name] = Device(name, "nmos", drain, gate, source, w, l, ng)
 
-    @property
-    def inputs(self):
-        return [column.contact for column in self.sticks if column.kind == "pin"]
+    def wire(self, net, level, devices=None):
+        """Metal1 at a level; with devices, only between those devices' columns."""
+        self.wires.append((net, level, None if devices is None else tuple(devices)))
+
+    def poly(self, net, level, devices):
+        self.bars.append((net, level, tuple(devices)))
 
     @property
     def outputs(self):
-        return [port for port in self.ports if port not in RAILS and port not in self.inputs]
+        if self.functions:
+            return list(self.functions)
+        drains = {net for device in self.devices.values() for net in (device.drain, device.source)}
+        return [port for port in self.ports if port not in RAILS and port in drains]
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if port not in RAILS and port not in self.outputs]
 
     @property
     def data_inputs(self):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# devices.py   MOS column pieces: contacts, straps, gate fingers
+# devices.py   shapes of one MOS column in one row
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -26,6 +26,21 @@ def centred(size):
     return low, low + size
 
 
+# ==============================================================================
+# Shapes
+# ==============================================================================
+
+KINDS = {
+    ("Metal1", ""):        {"Metal1"},
+    ("Activ", ""):         {"Activ"},
+    ("GatPoly", "channel"): {"GatPoly"},
+    ("GatPoly", ""):       {"GatPoly", "GatPoly off Activ"},
+    ("GatPoly", "pad"):    {"GatPoly", "GatPoly off Activ"},
+    ("Cont", "diff"):      {"Cont", "Cont on Activ"},
+    ("Cont", "gate"):      {"Cont", "Cont on GatPoly"},
+}
+
+
 @dataclass(frozen=True)
 class Rect:
     """Rectangle in grid steps, relative to its column's x, absolute in y."""
@@ -35,27 +50,39 @@ class Rect:
     dx1: int
     y1: int
     net: object = None
+    role: str = ""
+    island: object = None
 
+    @property
+    def kinds(self):
+        return KINDS[(self.layer, self.role)]
+
+    @property
+    def width(self):
+        return min(self.dx1 - self.dx0, self.y1 - self.y0)
+
+
+# ==============================================================================
+# One column
+# ==============================================================================
 
 class DeviceRules:
-    """Distances that one MOS column needs, in grid steps of the rule table."""
+    """Sizes that one MOS column needs, in grid steps."""
 
-    def __init__(self, rules):
-        self.grid = rules["grid"]
-        self.contact = self.units(rules, "Cnt.a")
-        self.contact_space = self.units(rules, "Cnt.b")
-        self.activ_enclosure = self.units(rules, "Cnt.c")
-        self.poly_enclosure = self.units(rules, "Cnt.d")
-        self.contact_to_gate = self.units(rules, "Cnt.f")
-        self.metal_width = self.units(rules, "M1.a")
-        self.metal_space = self.units(rules, "M1.b")
-        self.metal_end = self.units(rules, "M1.c1")
-        self.endcap = self.units(rules, "Gat.c")
-        self.poly_space = self.units(rules, "Gat.b")
-        self.activ_space = self.units(rules, "Act.b")
-
-    def units(self, rules, name):
-        return grid_units(rules[name], self.grid, f"rule {name}")
+    def __init__(self, row):
+        rule = row.rule
+        self.contact = rule("Cnt.a")
+        self.contact_space = rule("Cnt.b")
+        self.activ_enclosure = rule("Cnt.c")
+        self.poly_enclosure = rule("Cnt.d")
+        self.contact_to_activ = rule("Cnt.e")
+        self.metal_width = rule("M1.a")
+        self.metal_space = rule("M1.b")
+        self.metal_end = rule("M1.c1")
+        self.endcap = rule("Gat.c")
+        self.poly_to_activ = rule("Gat.d")
+        self.via = rule("V1.a")
+        self.via_end = rule("V1.c1")
 
     @property
     def contact_edges(self):
@@ -63,42 +90,41 @@ class DeviceRules:
 
     @property
     def activ_past_contact(self):
-        """Activ edges of an end column, either side of its centre."""
         left, right = self.contact_edges
         return left - self.activ_enclosure, right + self.activ_enclosure
 
     @property
     def pad(self):
-        """Side of the poly landing under a gate contact."""
         return self.contact + 2 * self.poly_enclosure
 
-    def contact_to_gate_centre(self, length, gate_right):
-        """Least step between a contact column and a gate column of this length."""
-        finger = centred(length)
-        if gate_right:
-            return self.contact_edges[1] + self.contact_to_gate - finger[0]
-        return finger[1] + self.contact_to_gate - self.contact_edges[0]
+    @property
+    def landing(self):
+        return self.via + 2 * self.via_end
 
     def contact_rows(self, y0, y1, toward):
-        """Contacts packed at Cnt.b between Activ edges y0 and y1, pushed to one end."""
-        inner0 = y0 + self.activ_enclosure
-        inner1 = y1 - self.activ_enclosure
+        """Contacts packed at Cnt.b between y0 and y1, pushed to one end."""
         pitch = self.contact + self.contact_space
-        count = (inner1 - inner0 + self.contact_space) // pitch
+        count = (y1 - y0 + self.contact_space) // pitch
         if count < 1:
-            raise ValueError(f"Activ from {y0 * self.grid:.3f} to {y1 * self.grid:.3f} holds no contact")
+            return []
         span = count * self.contact + (count - 1) * self.contact_space
-        start = inner0 if toward == "low" else inner1 - span
+        start = y0 if toward == "low" else y1 - span
         return [(start + index * pitch, start + index * pitch + self.contact) for index in range(count)]
 
-    def contact_rects(self, rows):
+    def contact_rects(self, rows, role="diff"):
         left, right = self.contact_edges
-        return [Rect("Cont", left, y0, right, y1) for y0, y1 in rows]
+        return [Rect("Cont", left, y0, right, y1, role=role) for y0, y1 in rows]
 
     def strap_span(self, rows):
-        """Metal1 over a contact column, with end enclosure."""
         return rows[0][0] - self.metal_end, rows[-1][1] + self.metal_end
 
-    def finger(self, length, y0, y1, net):
-        left, right = centred(length)
-        return Rect("GatPoly", left, y0, right, y1, net)
+    def gate_contact(self, level, length, net):
+        """Poly pad, contact and Metal1 of a gate contact at a level."""
+        y0, y1 = level
+        pad = centred(max(self.pad, length))
+        left, right = self.contact_edges
+        return [
+            Rect("GatPoly", pad[0], y0 - self.poly_enclosure, pad[1], y1 + self.poly_enclosure, net, "pad"),
+            Rect("Cont", left, y0, right, y1, role="gate"),
+            Rect("Metal1", left, y0 - self.metal_end, right, y1 + self.metal_end, net),
+        ]

@@ -38,9 +38,15 @@ RULES = {
     "M1.b":   "Metal1 space",
     "M1.c1":  "Metal1 end enclosure of Cont",
     "M1.d":   "Metal1 area",
+    "M1.e":   "Metal1 space beside a wide line on a long run",
+    "M1.e_w": "Metal1 width above which M1.e holds",
+    "M1.e_cr": "Metal1 parallel run above which M1.e holds",
+    "V1.a":   "Via1 size",
+    "V1.c1":  "Metal1 end enclosure of Via1",
     "Gat.e":  "GatPoly area",
     "Cnt.g1": "pSD space to Cont on n+ Activ",
     "Cnt.g2": "pSD overlap of Cont on p+ Activ",
+    "pSD.c":  "pSD enclosure of p+ Activ in NWell",
     "pSD.i":  "pSD enclosure of PFET gate",
     "pSD.j":  "pSD space to NFET gate",
 }
@@ -57,7 +63,6 @@ def kit_root(kit=KIT):
 
 
 def deck_name(rule):
-    # The rule file spells Gat.b as Gat_b.
     return rule.replace(".", "_")
 
 
@@ -97,6 +102,58 @@ class Rules:
             return self.values[rule]
         except KeyError:
             raise RuleError(f"rule {rule} is not in the rule table") from None
+
+
+# ==============================================================================
+# Spacing table
+# ==============================================================================
+
+# A row holds when the nets match and the wider shape is wider than its width
+# rule and the two run side by side for longer than its run rule, both strict
+# as the kit's deck measures them. The largest holding row wins.
+SPACING = (
+    # first               second      nets         width     run        rule
+    ("Metal1",            "Metal1",   "different", None,     None,      "M1.b"),
+    ("Metal1",            "Metal1",   "different", "M1.e_w", "M1.e_cr", "M1.e"),
+    ("GatPoly",           "GatPoly",  "any",       None,     None,      "Gat.b"),
+    ("Activ",             "Activ",    "different", None,     None,      "Act.b"),
+    ("Cont",              "Cont",     "any",       None,     None,      "Cnt.b"),
+    ("Cont on Activ",     "GatPoly",  "any",       None,     None,      "Cnt.f"),
+    ("Cont on GatPoly",   "Activ",    "any",       None,     None,      "Cnt.e"),
+    ("GatPoly off Activ", "Activ",    "any",       None,     None,      "Gat.d"),
+)
+
+
+class SpacingTable:
+
+    def __init__(self, rules, rows=SPACING):
+        self.rows = []
+        for first, second, nets, width, run, rule in rows:
+            if nets not in ("any", "different"):
+                raise RuleError(f"spacing row for {rule} has nets {nets!r}")
+            limits = tuple(None if key is None else rules[key] for key in (width, run))
+            self.rows.append((first, second, nets, *limits, rules[rule], rule))
+
+    def lookup(self, first, second, same, width=0.0, run=0.0):
+        """Space and rule name between shapes of the given kinds, or None."""
+        first, second = set(first), set(second)
+        best = None
+        for one, other, nets, least_width, least_run, value, rule in self.rows:
+            if not ((one in first and other in second) or (one in second and other in first)):
+                continue
+            if nets == "different" and same:
+                continue
+            if least_width is not None and not width > least_width:
+                continue
+            if least_run is not None and not run > least_run:
+                continue
+            if best is None or value > best[0]:
+                best = (value, rule)
+        return best
+
+    def space(self, first, second, same, width=0.0, run=0.0):
+        found = self.lookup(first, second, same, width, run)
+        return None if found is None else found[0]
 
 
 # ==============================================================================

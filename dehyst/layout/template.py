@@ -94,8 +94,3 @@ class Template:
 
     def boundary(self, width):
         return Box(0.0, 0.0, width, HEIGHT)
-
-    def on_pin_grid(self, x):
-        """Least pin-grid x at or right of x."""
-        steps = -int(-round(x / PIN_PITCH, 6) // 1)
-        return max(steps, 1) * PIN_PITCH

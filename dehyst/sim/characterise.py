@@ -30,10 +30,13 @@ TEMPLATE  = "TIMING_DELAY_7x7ds1"
 REFERENCE_SLEW = SLEW_NS
 REFERENCE_LOAD = LOAD_PF
 
-# input ramp and settling window, s and s per pF
+# input ramp and settling window, s and s per pF. The base window holds a
+# delay cell's own delay at ss (about 0.7 ns for dh_stdly2_1), because an
+# output that crosses after the stop fails its measure, which ngspice reports
+# as an error and not as a point to rerun longer.
 RAMP_START    = 50e-12
 SLEW_SPAN     = 0.6
-WINDOW_BASE   = 0.5e-9
+WINDOW_BASE   = 2e-9
 WINDOW_PER_PF = 40e-9
 SETTLE        = 0.02
 

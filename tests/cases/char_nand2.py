@@ -2,8 +2,7 @@
 # char_nand2.py   made-up two-input NAND
 # ------------------------------------------------------------------------------
 
-from dehyst.layout.cell import Cell, pin
+from dehyst.layout.cell import Cell
 
 cell = Cell("char_nand2", ports=["A", "B", "Y", "VDD", "VSS"])
 cell.functions = {"Y": "!(A&B)"}
-cell.sticks = [pin("A"), pin("B")]

@@ -1,0 +1,225 @@
+=======================
+dehyst layout generator
+=======================
+
+The generator turns one Python description per cell into GDS for the
+3.78 um row of the kit's standard cells. A description holds devices with
+W, L and ng, the stick order of the columns, and routing intent. It never holds
+a coordinate. Every coordinate is an expression of the kit's rule values and
+of the row template, in whole manufacturing-grid steps (5 nm).
+
+
+1. Parts
+========
+
+The generator is built in the parts of Table 1. Each part has one job and
+hands its result to the next.
+
+.. list-table:: Table 1. Parts of the generator.
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Module
+     - Job
+   * - rules.py
+     - Rule values read by name from the kit's rule file, and the spacing
+       table of Section 2.
+   * - row.py
+     - The row object: template geometry (rails, taps, NWell, pSD, band
+       limits, pin grid), the device models of each row (sg13_lv_pmos,
+       sg13_lv_nmos) and the GDS layer map. A 3.3 V row is a second row object.
+   * - cell.py
+     - The description language of Section 3.
+   * - devices.py
+     - The shapes of one column in one row: finger, Activ piece, contact
+       rows, Metal1 strap, gate contact with its poly pad.
+   * - placement.py
+     - Vertical levels, contact windows and the left-to-right compaction of
+       Section 4.
+   * - routing.py
+     - Metal1 wires, poly bars and pin landings of Section 5, with the check
+       that a wire or bar crosses nothing of another net.
+   * - writer.py
+     - Template shapes, pin shapes and labels, and the GDS file (gdstk, fixed
+       timestamp).
+   * - generator.py
+     - Loads a description, runs the parts in order and reports a
+       LayoutError that names the cell and the conflict.
+
+
+2. Spacing table
+================
+
+Every least distance between two shapes is looked up in one table. A row of
+the table is keyed by the layer pair, by same or different net, by the width
+class of the wider shape and by the parallel run length, and gives a rule
+name. A lookup returns the largest value of all rows that match, so a new
+layer or a new width rule is a new row and not new code. Table 2 gives the
+rows the generator uses.
+
+.. list-table:: Table 2. Rows of the spacing table.
+   :header-rows: 1
+   :widths: 22 16 30 12
+
+   * - Layer pair
+     - Nets
+     - Width and run
+     - Rule
+   * - Metal1, Metal1
+     - different
+     - any
+     - M1.b
+   * - Metal1, Metal1
+     - different
+     - wider shape over M1.e_w (0.30 um) and run over M1.e_cr (1.0 um)
+     - M1.e
+   * - GatPoly, GatPoly
+     - any, not touching
+     - any
+     - Gat.b
+   * - Activ, Activ
+     - different island
+     - any
+     - Act.b
+   * - Cont, Cont
+     - any
+     - any
+     - Cnt.b
+   * - Cont on Activ, GatPoly
+     - any
+     - any
+     - Cnt.f
+   * - Cont on GatPoly, Activ
+     - any
+     - any
+     - Cnt.e
+   * - GatPoly, Activ (poly off the channel)
+     - any
+     - any
+     - Gat.d
+
+A width is wide when it is strictly over the width key, and a run is long
+when it is strictly over the run key, as the kit's deck measures them.
+
+
+3. Description
+==============
+
+A description names the cell's ports, its devices and its columns. A device
+has drain, gate, source, W, L and ng (fingers, default 1). Each finger is one
+gate column of width W / ng. A column holds one item in each row:
+
+.. list-table:: Table 3. Items of a column.
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - Meaning
+   * - net name
+     - diffusion contacted to that net
+   * - ``.``
+     - diffusion without a contact (a series node)
+   * - device name
+     - a finger of that device
+   * - None
+     - nothing in this row, so the island breaks
+
+``diff(p, n)`` and ``gate(p, n)`` build the common columns, and
+``column(p=..., n=...)`` builds a mixed one (a P finger over an N contact,
+for example). ``cut()`` breaks the diffusion of both rows. A gate column may
+carry a gate contact at a named level of the gap, for both rows or for each
+row when P and N carry different nets (a split column, whose finger is cut in
+the gap). ``pin(net, level)`` is a column that holds only the pin's landing.
+It does not break an island.
+
+Routing intent is given by net and level:
+
+- ``wire(net, level)`` draws a horizontal Metal1 line at the level, from the
+  first to the last column whose contact, strap, gate contact or pin of that
+  net reaches the level;
+- ``poly(net, level, devices)`` draws a horizontal poly bar in the gap that
+  joins the fingers of the named devices.
+
+The levels are ``p_edge`` and ``n_edge`` (bridges along the outer edge of
+each band, beside the rails) and ``low``, ``mid`` and ``high`` in the gap.
+
+
+4. Placement
+============
+
+Activ of a device sits against the gap, so P and N devices of unequal width
+share the gap edge. Within one island the Activ steps where two neighbouring
+fingers differ in width (stepped Activ). The step sits on the narrow finger's
+side, Gat.d from it, so the diffusion column between them keeps the wider
+width and Cnt.c around its contacts.
+
+The levels are set once per cell:
+
+- ``p_edge`` lies M1.e below the VDD rail and ``n_edge`` M1.e above the VSS
+  rail, because a bridge runs beside the rail for more than 1.0 um;
+- ``low`` and ``high`` are the lowest and highest gate-contact levels that
+  keep Cnt.e from the widest N and P Activ, and ``mid`` lies between them.
+  A gap level's Metal1 is as tall as a gate contact's Metal1 (Cnt.a with
+  M1.c1 above and below), so wires, gate contacts and landings of one level
+  merge flush.
+
+A diffusion column's contacts fill its Activ less Cnt.c, pushed toward the
+rail. Where a wire of another net passes over the column, the contacts keep
+M1.b plus M1.c1 from that wire, so the column is contacted over part of its
+height. A column of the wire's own net carries its strap up to the wire. A
+rail net's strap runs to its rail. A column whose P and N contacts carry the
+same net and no wire joins them is strapped through the gap.
+
+Columns are then placed left to right, each at or right of the one before.
+Each column takes the least x at which every one of its shapes keeps the
+table's distance from every shape of every earlier column, measured corner to
+corner as the deck does. Two Metal1 shapes of one net either overlap or keep
+M1.b, so no notch is left between them. A pin column then moves right to the
+next 0.48 um grid point that no other pin holds, from 0.48 um inwards. Within an island the contact-to-gate distance (Cnt.f) and the
+stepped-Activ distance come from the finger's own length in each row, so a
+long P finger may sit over a short N finger. Every distance lands at the
+rule's value where it is tight, so a rule taken below the kit's value moves
+real shapes (F3).
+
+The width is the last column's reach plus half of each spacing, rounded up to
+whole sites, so abutted cells keep every spacing.
+
+
+5. Routing
+==========
+
+A wire runs from the leftmost to the rightmost of its net's shapes at its
+level. A column between its ends must hold nothing of another net within the
+table's distance of the wire, or the build stops naming the wire, the column
+and the other net. A poly bar is checked the same way against fingers of
+other nets. Because the two ends of a wire belong to its end columns during
+compaction, a later column keeps its distance from the wire's end.
+
+Every signal port has a pin column, whose landing is as tall as its level's
+wire and as wide as Via1 with V1.c1 at both ends, or wider where M1.d needs
+it. A wire of the port's net at the landing's level joins it to the cell. The
+pin is the whole Metal1 of the port's net, so an output whose P and N contacts
+sit in different columns is one pin. Wires of different nets are checked
+against each other and against the rails with the spacing table, and a
+column refuses poly or Metal1 of two nets closer than their rule and a notch
+between its own pads.
+
+A gate net needs at least one gate contact or a poly bar to a contacted
+finger, and every contacted diffusion needs a strap, wire or rail, or the
+build stops naming the net. LVS against the hand-written CDL remains the
+judge of connectivity.
+
+
+6. Tests
+========
+
+Each technique has a small description in tests/cases/ that the earlier
+generator refused, with a hand-written CDL: a split gate column, a two-finger
+device, a long P finger over a short N finger, stepped Activ, an output whose
+P and N contacts sit in different columns, and bridges along both band edges
+beside the rails. A unit test builds each and checks the technique in the
+written GDS, and ``make cases`` runs the kit's DRC and LVS on all of them
+through signoff (signoff/cases.toml, drc and lvs only, because they are not
+library cells). The bridge test checks that the generator draws the bridge
+exactly M1.e from the rail. The spacing table is tested at each key's limit
+and just past it, and with two matching rows in both orders.

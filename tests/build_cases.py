@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# build_cases.py   writes the GDS and LEF of each generator case
+# ------------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import sys
+from pathlib import Path
+
+from dehyst.layout.cell import RAILS
+from dehyst.layout.generator import Generator, LayoutError
+from dehyst.layout.rules import RuleError
+from dehyst.views.lef import LefError, abstract
+
+CASES = Path(__file__).parent / "cases"
+NAMES = ["gen_split_gate", "gen_two_fingers", "gen_long_p", "gen_stepped", "gen_output_split", "gen_bridge"]
+
+
+def load_case(name):
+    path = CASES / f"{name}.py"
+    if not path.is_file():
+        raise FileNotFoundError(f"case {name} has no description {path}")
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.cell
+
+
+def write_lef(cell, gds, out):
+    directions = {}
+    for port in cell.ports:
+        if port in RAILS:
+            directions[port] = "INOUT"
+        elif port in cell.inputs:
+            directions[port] = "INPUT"
+        else:
+            directions[port] = "OUTPUT"
+    header = [
+        f"# {cell.name}.lef written by tests/build_cases.py from the case's GDS; do not edit",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+    ]
+    body = abstract(gds, cell.name, directions)
+    Path(out).write_text("\n".join(header + body + ["", "END LIBRARY", ""]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the GDS and LEF of each generator case")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("names", nargs="*", default=NAMES)
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    for name in args.names:
+        try:
+            cell = load_case(name)
+            gds = args.out / f"{name}.gds"
+            Generator(cell).build().write(gds)
+            write_lef(cell, gds, args.out / f"{name}.lef")
+        except (LayoutError, RuleError, LefError, FileNotFoundError) as error:
+            print(f"build_cases: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
