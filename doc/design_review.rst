@@ -12,10 +12,12 @@ the reason for none, the test or run that covers each, and its state.
 The library is built in numbered steps. Step 1 (rule table, row template,
 generator, dh_stbuf_1 through layout and sign-off, with F3) and step 2
 (characterisation, Liberty, Verilog and the hysteresis testbench of
-dh_stbuf_1, with F1) are built. Step 3 adds the generator techniques and the
-other first-release cells with F2, step 4 the hold-fix block and the fast
-corner, step 5 the injection testbench with F4 and the datasheets, step 6 the
-theory and IPDR studies with dh_adjbuf_1, and step 7 the second-release cells.
+dh_stbuf_1, with F1) are built, and so is the first half of step 3 (the
+generator in parts with the kit's drawing techniques, dh_stbuf_1 in 8 sites and
+dh_stdly2_1). The second half of step 3 adds dh_pdly2_1 and dh_stnand2_1 with
+F2, step 4 the hold-fix block and the fast corner, step 5 the injection
+testbench with F4 and the datasheets, step 6 the theory and IPDR studies with
+dh_adjbuf_1, and step 7 the second-release cells.
 
 
 1. Findings of the plan's design review

@@ -1,0 +1,86 @@
+============
+dehyst cells
+============
+
+Each cell starts with the feedback Schmitt inverter of the first reference
+document (Section II.A, Fig. 1(a)), with every body tied to its rail. In the
+stage, P1 and P2 (N1 and N2) form the input stack, pmid (nmid) is their shared
+node, and P3 (N3) is the feedback device from the output to that node.
+
+
+1. dh_stbuf_1
+=============
+
+dh_stbuf_1 is a Schmitt stage followed by an inverter (X = A). Table 1 gives
+its devices.
+
+.. table:: Table 1. Devices of dh_stbuf_1, W / L in um.
+
+   ======  ============  ============  ==========================
+   Stage   P             N             Feedback P3, N3
+   ======  ============  ============  ==========================
+   1       1.12 / 0.13   0.74 / 0.13   0.55 / 0.13, 0.42 / 0.13
+   output  1.12 / 0.13   0.74 / 0.13   none
+   ======  ============  ============  ==========================
+
+The output inverter shares its rail column with P1 and N1. pmid and nmid run
+as Metal1 bridges along the outer edges of the bands, so the gap between the
+rows carries only A and n1. P3 and N3 sit in their own islands at the right
+end, one column apart, so that P3's VSS strap passes over N3's finger and
+N3's VDD strap passes the end of the P row. The cell takes 8 sites.
+
+
+2. dh_stdly2_1
+==============
+
+dh_stdly2_1 is two Schmitt stages in series (X = A). The first stage gives the
+delay, and the second drives X. It is matched to sg13g2_dlygate4sd3_1 at the
+Verilog grid point (input slew 0.0966 ns, load 0.0234 pF, tt). Table 2 gives
+its devices.
+
+.. table:: Table 2. Devices of dh_stdly2_1, W / L in um.
+
+   ======  ==================  ==================  ==========================
+   Stage   Stack P             Stack N             Feedback P, N
+   ======  ==================  ==================  ==========================
+   1       1.12 / 0.25         0.39 / 0.13         1.12 / 0.13, 0.74 / 0.13
+   2       2.24 / 0.13, ng 2   1.48 / 0.13, ng 2   0.30 / 0.13, 0.30 / 0.13
+   ======  ==================  ==================  ==========================
+
+2.1 Sizing
+----------
+
+The output slew sets the design. A long, narrow first stage gives delay, but
+the slow tail of n1 then reaches X, so the first stage takes its delay in
+other ways. Its long P gates couple the input edge onto n1, which adds to the
+rise delay, and its wide feedback devices make the stack fight the feedback
+before n1 moves, which adds to both delays at little cost in slew. Its P
+length (0.25 um) balances the fall against the rise, and its N width
+(0.39 um) sets the rise. The second stage drives X through two-device stacks,
+so each stack device has two fingers at the band's full width. Its feedback
+devices stay at the 0.30 um that one contact needs, because a wider feedback
+gate only loads X.
+
+The sizes were found on the schematic with scratch decks at tt, which are not
+kept. A scan of about 1,100 sizings gave the sensitivities below, and the
+extracted netlist then moved the P length from 0.235 to 0.25 um and the N
+width from 0.41 to 0.39 um.
+
+- 0.01 um more first-stage P length adds about 16 ps to the fall delay and
+  4 ps to the rise delay.
+- 0.02 um less first-stage N width adds about 17 ps to the rise delay and
+  1.3 ps to the rise slew.
+
+2.2 Layout
+----------
+
+The output stage is one island in each row, with the N row one column left of
+the P row, so that every column holds a contact in one row and a finger in the
+other. The order of each row is a single path through its devices
+(VSS, P6, pmid2, P5, X, P5, pmid2, P4, VDD, P4, pmid2 in the P row). pmid2 and
+nmid2 cross the output column as bridges along the band edges, and the rail
+columns as wires in the gap. All n1 fingers share one poly bar, which also
+reaches the first stage's feedback fingers. The first stage follows with its
+feedback islands staggered as in dh_stbuf_1. The cell takes 15 sites, against
+9 for sg13g2_dlygate4sd3_1, because the second stage has four two-finger stack
+devices and each stage has its own feedback islands.
