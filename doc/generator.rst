@@ -136,7 +136,9 @@ Routing intent is given by net and level:
 
 - ``wire(net, level)`` draws a horizontal Metal1 line at the level, from the
   first to the last column whose contact, strap, gate contact or pin of that
-  net reaches the level;
+  net reaches the level. Given a list of devices, it runs only between the
+  columns where those devices meet the net, so one net can cross a signal
+  column along a band edge and a rail column in the gap;
 - ``poly(net, level, devices)`` draws a horizontal poly bar in the gap that
   joins the fingers of the named devices.
 
@@ -161,7 +163,8 @@ The levels are set once per cell:
   keep Cnt.e from the widest N and P Activ, and ``mid`` lies between them.
   A gap level's Metal1 is as tall as a gate contact's Metal1 (Cnt.a with
   M1.c1 above and below), so wires, gate contacts and landings of one level
-  merge flush.
+  merge flush. In the 3.78 um row the mid level touches both others, so the
+  gap carries at most two wires at one x.
 
 A diffusion column's contacts fill its Activ less Cnt.c, pushed toward the
 rail. Where a wire of another net passes over the column, the contacts keep
@@ -174,10 +177,14 @@ Columns are then placed left to right, each at or right of the one before.
 Each column takes the least x at which every one of its shapes keeps the
 table's distance from every shape of every earlier column, measured corner to
 corner as the deck does. Two Metal1 shapes of one net either overlap or keep
-M1.b, so no notch is left between them. A pin column then moves right to the
-next 0.48 um grid point that no other pin holds, from 0.48 um inwards. Within an island the contact-to-gate distance (Cnt.f) and the
-stepped-Activ distance come from the finger's own length in each row, so a
-long P finger may sit over a short N finger. Every distance lands at the
+M1.b, so no notch is left between them. Where a wire of their net passes both
+columns it fills the space at its own height, so only their parts on the same
+side of it count, and two poly shapes beside a bar of their net are treated
+the same way. A pin column then moves right to the next 0.48 um grid point
+that no other pin holds, from 0.48 um inwards. Within an island the
+contact-to-gate distance (Cnt.f) and the stepped-Activ distance come from the
+finger's own length in each row, so a long P finger may sit over a short N
+finger. Every distance lands at the
 rule's value where it is tight, so a rule taken below the kit's value moves
 real shapes (F3).
 

@@ -525,3 +525,73 @@ def test_scan_finds_a_planted_coordinate():
 def test_scan_of_garbled_description_fails():
     with pytest.raises(SyntaxError, match="was never closed"):
         numeric_literals((CASES / "description_garbled.py.txt").read_text())
+
+
+# ==============================================================================
+# Wires between named devices
+# ==============================================================================
+
+def stdly2_placement(cell=None):
+    from dehyst.layout.placement import Placement
+    from dehyst.layout.row import Row
+
+    placement = Placement(cell or load_cell("dh_stdly2_1"), Row())
+    placement.vertical()
+    placement.shapes()
+    return placement
+
+
+def test_wire_between_named_devices_spans_only_their_columns():
+    spans = stdly2_placement().wire_span
+    assert spans[("pmid2", "p_edge", ("P5",))] == (3, 8)
+    assert spans[("pmid2", "high", ("P4",))] == (8, 12)
+    assert spans[("nmid2", "n_edge", ("N5",))] == (2, 7)
+    assert spans[("nmid2", "low", ("N4",))] == (7, 11)
+
+
+def test_bridge_over_a_rail_column_stops():
+    cell = load_cell("dh_stdly2_1")
+    cell = Cell(cell.name, cell.ports, cell.devices, cell.sticks,
+                [(net, level, None) if (net, level) == ("pmid2", "p_edge") else (net, level, devices)
+                 for net, level, devices in cell.wires if (net, level) != ("pmid2", "high")],
+                cell.bars, cell.functions, cell.settings)
+    with pytest.raises(LayoutError, match="dh_stdly2_1: wire of pmid2 at p_edge crosses VDD in column 10"):
+        Generator(cell).build()
+
+
+def test_wire_naming_an_unknown_device_stops():
+    cell = plain_inverter()
+    cell.wires[0] = ("A", "mid", ("P9",))
+    with pytest.raises(LayoutError, match="dh_case: wire of A names device P9, which is not described"):
+        Generator(cell).build()
+
+
+# ==============================================================================
+# One net's shapes beside a wire or bar
+# ==============================================================================
+
+def test_shapes_on_opposite_sides_of_a_wire_leave_no_notch():
+    from dehyst.layout.devices import Rect
+    from dehyst.layout.placement import Placement
+
+    wire = (100, 152)
+    above = Rect("Metal1", -16, 100, 16, 300, "n1")
+    below = Rect("Metal1", -16, 0, 16, 152, "n1")
+    flush = Rect("Metal1", -35, 100, 35, 152, "n1")
+    assert Placement.beside(above, below, wire) == []
+    assert Placement.beside(below, above, wire) == []
+    assert Placement.beside(flush, above, wire) == []
+    assert Placement.beside(above, flush, wire) == []
+
+
+def test_shapes_on_one_side_of_a_wire_keep_their_parts_there():
+    from dehyst.layout.devices import Rect
+    from dehyst.layout.placement import Placement
+
+    wire = (100, 152)
+    tall = Rect("Metal1", -16, 100, 16, 300, "n1")
+    short = Rect("Metal1", -16, 60, 16, 200, "n1")
+    ((one, other),) = Placement.beside(tall, short, wire)
+    assert (one.y0, one.y1, other.y0, other.y1) == (152, 300, 152, 200)
+    ((one, other),) = Placement.beside(short, tall, wire)
+    assert (one.y0, one.y1, other.y0, other.y1) == (152, 200, 152, 300)
