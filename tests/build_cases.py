@@ -5,15 +5,16 @@
 import argparse
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 
-from dehyst.layout.cell import RAILS
 from dehyst.layout.generator import Generator, LayoutError
 from dehyst.layout.rules import RuleError
-from dehyst.views.lef import LefError, abstract
+from dehyst.views.lef import LefError, write_cell
 
 CASES = Path(__file__).parent / "cases"
-NAMES = ["gen_split_gate", "gen_two_fingers", "gen_long_p", "gen_stepped", "gen_output_split", "gen_bridge"]
+CONFIG = Path(__file__).parents[1] / "signoff" / "cases.toml"
+NAMES = tomllib.loads(CONFIG.read_text())["library"]["cells"]
 
 
 def load_case(name):
@@ -24,26 +25,6 @@ def load_case(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module.cell
-
-
-def write_lef(cell, gds, out):
-    directions = {}
-    for port in cell.ports:
-        if port in RAILS:
-            directions[port] = "INOUT"
-        elif port in cell.inputs:
-            directions[port] = "INPUT"
-        else:
-            directions[port] = "OUTPUT"
-    header = [
-        f"# {cell.name}.lef written by tests/build_cases.py from the case's GDS; do not edit",
-        "VERSION 5.8 ;",
-        'BUSBITCHARS "[]" ;',
-        'DIVIDERCHAR "/" ;',
-        "",
-    ]
-    body = abstract(gds, cell.name, directions)
-    Path(out).write_text("\n".join(header + body + ["", "END LIBRARY", ""]))
 
 
 def main(argv=None):
@@ -57,7 +38,7 @@ def main(argv=None):
             cell = load_case(name)
             gds = args.out / f"{name}.gds"
             Generator(cell).build().write(gds)
-            write_lef(cell, gds, args.out / f"{name}.lef")
+            write_cell(cell, gds, args.out / f"{name}.lef", writer="tests/build_cases.py from the case's GDS")
         except (LayoutError, RuleError, LefError, FileNotFoundError) as error:
             print(f"build_cases: {error}", file=sys.stderr)
             return 1

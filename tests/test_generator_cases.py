@@ -2,9 +2,6 @@
 # test_generator_cases.py   drawing techniques measured in each case's GDS
 # ------------------------------------------------------------------------------
 
-import tomllib
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
@@ -17,7 +14,6 @@ from tests.build_cases import CASES, NAMES, load_case
 from tests.build_cases import main as build_cases
 from tests.test_layout import check_grid_and_contacts
 
-ROOT = Path(__file__).parents[1]
 RULES = Rules()
 LAYERS = read_layers()
 
@@ -111,8 +107,6 @@ def test_every_case_is_built_and_signed_off():
     assert len(described) == 6
     assert sorted(NAMES) == described
     assert sorted(path.stem for path in CASES.glob("gen_*.cdl")) == described
-    config = tomllib.loads((ROOT / "signoff" / "cases.toml").read_text())
-    assert sorted(config["library"]["cells"]) == described
 
 
 @pytest.mark.parametrize("name", NAMES)

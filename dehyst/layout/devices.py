@@ -2,6 +2,7 @@
 # devices.py   shapes of one MOS column in one row
 # ------------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 from dehyst.layout.rules import RuleError
@@ -18,6 +19,20 @@ def grid_units(value, grid, name):
     if abs(steps - whole) > TOLERANCE:
         raise RuleError(f"{name} of {value} um is off the {grid} um grid")
     return whole
+
+
+def apart(across, gap, space):
+    """Two shapes across and gap steps apart keep space, corner to corner."""
+    if across >= space or gap >= space:
+        return True
+    return across > 0 and gap > 0 and across * across + gap * gap >= space * space
+
+
+def least_across(gap, space):
+    """Least x step that keeps space from a shape gap steps away in y."""
+    if gap <= 0:
+        return space
+    return math.isqrt(space * space - gap * gap - 1) + 1
 
 
 def centred(size):
@@ -118,13 +133,18 @@ class DeviceRules:
     def strap_span(self, rows):
         return rows[0][0] - self.metal_end, rows[-1][1] + self.metal_end
 
+    def pad_span(self, level):
+        """Poly around a contact level."""
+        return level[0] - self.poly_enclosure, level[1] + self.poly_enclosure
+
     def gate_contact(self, level, length, net):
         """Poly pad, contact and Metal1 of a gate contact at a level."""
         y0, y1 = level
+        low, high = self.pad_span(level)
         pad = centred(max(self.pad, length))
         left, right = self.contact_edges
         return [
-            Rect("GatPoly", pad[0], y0 - self.poly_enclosure, pad[1], y1 + self.poly_enclosure, net, "pad"),
+            Rect("GatPoly", pad[0], low, pad[1], high, net, "pad"),
             Rect("Cont", left, y0, right, y1, role="gate"),
             Rect("Metal1", left, y0 - self.metal_end, right, y1 + self.metal_end, net),
         ]

@@ -6,7 +6,6 @@ import importlib
 
 from dehyst.layout import writer
 from dehyst.layout.cell import RAILS
-from dehyst.layout.devices import centred
 from dehyst.layout.placement import ROWS, LayoutError, Placement
 from dehyst.layout.routing import Routing
 from dehyst.layout.row import Row
@@ -35,7 +34,6 @@ class Generator:
         routing.check_connections()
         self.placement = placement
         self.placed = placement.placed
-        self.levels = placement.levels
 
         self.width = self.units(self.row.template.width(self.row.um(placement.span)), "cell width")
 
@@ -46,7 +44,7 @@ class Generator:
         shapes += routing.wires()
         shapes += routing.bars()
         for row in ROWS:
-            shapes += self.activ_joins(placement, row)
+            shapes += placement.activ_joins(row)
         template = writer.template_boxes(self.row, self.width)
         rails = [shape for shape in template if shape[0] == "Metal1"]
         shapes += template
@@ -62,40 +60,6 @@ class Generator:
         self.boxes = [(layer, x0, y0, x1, y1) for layer, x0, y0, x1, y1, _ in shapes]
         self.labels = labels
         return self
-
-    @staticmethod
-    def activ_joins(placement, row):
-        """Activ between neighbouring columns of an island.
-
-        A join is as tall as the narrower column. Where a contact column is
-        taller than the finger beside it, its height runs on to Gat.d from
-        that finger, so the step sits at the rule.
-        """
-        boxes = []
-        done = set()
-        keep = placement.sizes.poly_to_activ
-        for index in sorted(placement.island_of[row]):
-            island = placement.island_of[row][index]
-            if island.key in done:
-                continue
-            done.add(island.key)
-            for left, right in zip(island.columns, island.columns[1:]):
-                spans = placement.activ_y[row]
-                low = max(spans[left][0], spans[right][0])
-                high = min(spans[left][1], spans[right][1])
-                x0, x1 = placement.placed[left].x, placement.placed[right].x
-                boxes.append(("Activ", x0, low, x1, high, island.key))
-                for wide, narrow, sense in ((left, right, 1), (right, left, -1)):
-                    if narrow not in placement.fingers[row] or wide in placement.fingers[row]:
-                        continue
-                    if spans[wide][1] - spans[wide][0] <= spans[narrow][1] - spans[narrow][0]:
-                        continue
-                    edge = centred(placement.fingers[row][narrow][1])[0 if sense == 1 else 1]
-                    reach = placement.placed[narrow].x + edge - sense * keep
-                    start = placement.placed[wide].x
-                    boxes.append(("Activ", min(start, reach), spans[wide][0], max(start, reach), spans[wide][1],
-                                  island.key))
-        return boxes
 
     def write(self, path):
         writer.write(self.cell.name, self.row, self.boxes, self.labels, path)

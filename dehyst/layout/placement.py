@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 from dehyst.layout.cell import GAP, LEVELS, RAILS
-from dehyst.layout.devices import DeviceRules, Rect, centred
+from dehyst.layout.devices import DeviceRules, Rect, apart, centred, least_across
 from dehyst.layout.rules import RuleError
 
 ROWS = ("p", "n")
@@ -382,13 +382,11 @@ class Placement:
             if joined:
                 reach.append((self.n_top + self.p_bottom) // 2)
             if item.at is not None:
-                level = self.contact_levels[item.at]
-                reach += [level[0] - sizes.poly_enclosure, level[1] + sizes.poly_enclosure]
-                rects += sizes.gate_contact(level, length, net)
-            for (bar_net, level, _), (_, _, members) in self.bar_span.items():
+                reach += sizes.pad_span(self.contact_levels[item.at])
+                rects += sizes.gate_contact(self.contact_levels[item.at], length, net)
+            for (_, level, _), (_, _, members) in self.bar_span.items():
                 if (index, row) in members:
-                    level = self.contact_levels[level]
-                    reach += [level[0] - sizes.poly_enclosure, level[1] + sizes.poly_enclosure]
+                    reach += sizes.pad_span(self.contact_levels[level])
             if row == "p":
                 rects.append(Rect("GatPoly", left, min(reach), right, a0, net, island=island))
             else:
@@ -459,9 +457,7 @@ class Placement:
                 return None
         if gap >= space:
             return None
-        if gap <= 0:
-            return space
-        return math.isqrt(space * space - gap * gap - 1) + 1
+        return least_across(gap, space)
 
     @staticmethod
     def same_island(poly, activ):
@@ -502,12 +498,9 @@ class Placement:
                         gap = max(second.y0 - first.y1, first.y0 - second.y1)
                         if min(across, gap) < 0 and max(across, gap) <= 0:
                             continue
-                        if across >= space or gap >= space:
+                        if apart(across, gap, space):
                             continue
-                        if across > 0 and gap > 0 and across * across + gap * gap >= space * space:
-                            continue
-                        reach = space if gap <= 0 else math.isqrt(space * space - gap * gap - 1) + 1
-                        x = max(x, base + first.dx1 + reach - second.dx0)
+                        x = max(x, base + first.dx1 + least_across(gap, space) - second.dx0)
                         moved = True
         return x
 
@@ -515,8 +508,7 @@ class Placement:
         spans = []
         for (bar_net, level, _), (start, end, _) in self.bar_span.items():
             if bar_net == net:
-                y0, y1 = self.contact_levels[level]
-                spans.append((start, end, (y0 - self.sizes.poly_enclosure, y1 + self.sizes.poly_enclosure)))
+                spans.append((start, end, self.sizes.pad_span(self.contact_levels[level])))
         return spans
 
     def wire_spans(self, net):
@@ -582,6 +574,35 @@ class Placement:
                 pins.add(x)
             placed.x = x
         self.span = max(placed.x + self.reach(index)[1] for index, placed in enumerate(self.placed))
+
+    def activ_joins(self, row):
+        """Activ between neighbouring columns of an island.
+
+        A join is as tall as the narrower column. Where a contact column is
+        taller than the finger beside it, its height runs on to Gat.d from
+        that finger, so the step sits at the rule.
+        """
+        boxes = []
+        keep = self.sizes.poly_to_activ
+        spans = self.activ_y[row]
+        islands = {island.key: island for island in self.island_of[row].values()}
+        for island in islands.values():
+            for left, right in zip(island.columns, island.columns[1:]):
+                low = max(spans[left][0], spans[right][0])
+                high = min(spans[left][1], spans[right][1])
+                x0, x1 = self.placed[left].x, self.placed[right].x
+                boxes.append(("Activ", x0, low, x1, high, island.key))
+                for wide, narrow, sense in ((left, right, 1), (right, left, -1)):
+                    if narrow not in self.fingers[row] or wide in self.fingers[row]:
+                        continue
+                    if spans[wide][1] - spans[wide][0] <= spans[narrow][1] - spans[narrow][0]:
+                        continue
+                    edge = centred(self.fingers[row][narrow][1])[0 if sense == 1 else 1]
+                    reach = self.placed[narrow].x + edge - sense * keep
+                    start = self.placed[wide].x
+                    boxes.append(("Activ", min(start, reach), spans[wide][0], max(start, reach), spans[wide][1],
+                                  island.key))
+        return boxes
 
     def run(self):
         self.vertical()

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from dehyst.layout.cell import RAILS
-from dehyst.layout.devices import centred
+from dehyst.layout.devices import apart, centred
 from dehyst.layout.placement import REACH, ROWS
 
 
@@ -45,8 +45,7 @@ class Routing:
                         self.fail(f"poly bar of {net} at {level} leaves a notch beside a pad in column {index}")
 
     def bar_y(self, level):
-        y0, y1 = self.placement.contact_levels[level]
-        return y0 - self.sizes.poly_enclosure, y1 + self.sizes.poly_enclosure
+        return self.sizes.pad_span(self.placement.contact_levels[level])
 
     # ==========================================================================
     # Connectivity
@@ -130,10 +129,9 @@ class Routing:
             ends = []
             for index in (first, last):
                 placed = placement.placed[index]
-                ends += [placed.x + rect.dx0 for rect in placed.rects
-                         if rect.layer == "Metal1" and rect.net == net and rect.y0 <= y0 and rect.y1 >= y1]
-                ends += [placed.x + rect.dx1 for rect in placed.rects
-                         if rect.layer == "Metal1" and rect.net == net and rect.y0 <= y0 and rect.y1 >= y1]
+                for rect in placed.rects:
+                    if rect.layer == "Metal1" and rect.net == net and rect.y0 <= y0 and rect.y1 >= y1:
+                        ends += [placed.x + rect.dx0, placed.x + rect.dx1]
             boxes.append(("Metal1", min(ends), y0, max(ends), y1, net))
         return boxes
 
@@ -177,8 +175,6 @@ class Routing:
                 run = min(first[3], second[3]) - max(first[1], second[1])
                 width = max(min(box[3] - box[1], box[4] - box[2]) for box in (first, second))
                 space = self.row.space({"Metal1"}, {"Metal1"}, False, width, max(run, 0))
-                if across >= space or gap >= space:
-                    continue
-                if across > 0 and gap > 0 and across * across + gap * gap >= space * space:
+                if apart(across, gap, space):
                     continue
                 self.fail(f"wire of {first[5]} runs {self.row.um(max(across, gap))} um from {second[5]}")

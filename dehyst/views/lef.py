@@ -113,25 +113,32 @@ def abstract(gds, name, directions):
     return lines
 
 
-def write(name, gds, out):
-    cell = load_cell(name)
-    directions = {}
+def directions(cell):
+    found = {}
     for port in cell.ports:
         if port in RAILS:
-            directions[port] = "INOUT"
+            found[port] = "INOUT"
         elif port in cell.inputs:
-            directions[port] = "INPUT"
+            found[port] = "INPUT"
         else:
-            directions[port] = "OUTPUT"
-    body = abstract(gds, name, directions)
+            found[port] = "OUTPUT"
+    return found
+
+
+def write_cell(cell, gds, out, writer="dehyst/views/lef.py from the cell's GDS"):
+    body = abstract(gds, cell.name, directions(cell))
     header = [
-        f"# {name}.lef written by dehyst/views/lef.py from the cell's GDS; do not edit",
+        f"# {cell.name}.lef written by {writer}; do not edit",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         "",
     ]
     Path(out).write_text("\n".join(header + body + ["", "END LIBRARY", ""]))
+
+
+def write(name, gds, out):
+    write_cell(load_cell(name), gds, out)
 
 
 def main(argv=None):
