@@ -159,6 +159,19 @@ def test_summary_takes_the_least_in_either_order(results):
     assert figures["vhl_mv"] == pytest.approx(541.5)
 
 
+SHORT_PATH = Thresholds(Sweep("X", ("A",), {"S": 0}), 0.7405, 0.4795, VDD)
+LONG_PATH = Thresholds(Sweep("X", ("A",), {"S": 1}), 0.7000, 0.4500, VDD)
+
+
+@pytest.mark.parametrize("results", [[SHORT_PATH, LONG_PATH], [LONG_PATH, SHORT_PATH]])
+def test_summary_takes_the_least_over_settings_in_either_order(results):
+    figures = hysteresis.summary(results)
+    assert figures["hw_mv"] == pytest.approx(250.0)
+    assert figures["margin_mv"] == pytest.approx(100.0)
+    assert figures["vlh_mv"] == pytest.approx(700.0)
+    assert figures["vhl_mv"] == pytest.approx(479.5)
+
+
 def test_margin_is_the_nearer_threshold():
     assert Thresholds(WIDE.sweep, 0.62, 0.30, VDD).margin == pytest.approx(0.02)
     assert Thresholds(WIDE.sweep, 0.90, 0.59, VDD).margin == pytest.approx(0.01)

@@ -192,6 +192,14 @@ def test_when_on_timing_and_internal_power(tmp_path, gds, corners):
     assert buffer.count("when :") == 2
 
 
+def test_static_select_carries_the_hold_note(tmp_path, gds, corners):
+    text = text_of(tmp_path, gds, corners)
+    select = block(text, "cell (dh_stsel_1)")
+    assert "/* S is a static select with no timing arc. Hold it steady while A moves," in select
+    assert "extra pulse on X. */\n    pin (S) {" in select
+    assert "static select" not in block(text, "cell (dh_stbuf_1)")
+
+
 def test_numbers_have_six_significant_digits():
     assert number(0.00571234567) == "0.00571235"
     assert number(1.15192049) == "1.15192"

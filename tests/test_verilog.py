@@ -110,6 +110,13 @@ def test_when_becomes_a_condition(library, tmp_path):
     assert "        if (S) (negedge A => (X : A)) = (" in text
 
 
+def test_static_select_carries_the_hold_note(library, tmp_path):
+    text = write_verilog(library, "dh_stsel_1", tmp_path / "dh_stsel_1.v").read_text()
+    assert "    // S is a static select with no timing path. Hold it steady while A moves," in text
+    buffer = write_verilog(library, "dh_stbuf_1", tmp_path / "dh_stbuf_1.v").read_text()
+    assert "static select" not in buffer
+
+
 @pytest.mark.parametrize("cell, line", [
     ("dh_case_inv_1", "not (Y, A);"),
     ("dh_case_nand2_1", "nand (Y, A, B);"),

@@ -114,6 +114,7 @@ class Cell:
     bars: list = field(default_factory=list)
     functions: dict = field(default_factory=dict)
     settings: list = field(default_factory=list)
+    selects: list = field(default_factory=list)
 
     def pmos(self, name, drain, gate, source, w, l, ng=1):
         self.devices[name] = Device(name, "pmos", drain, gate, source, w, l, ng)
@@ -127,6 +128,10 @@ class Cell:
 
     def poly(self, net, level, devices):
         self.bars.append((net, level, tuple(devices)))
+
+    def select(self, net, by, low, high):
+        """Pass-gate selector: net passes low while by is 0 and high while by is 1."""
+        self.selects.append((net, by, low, high))
 
     @property
     def outputs(self):

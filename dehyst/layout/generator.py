@@ -10,8 +10,9 @@ from dehyst.layout.placement import ROWS, LayoutError, Placement
 from dehyst.layout.routing import Routing
 from dehyst.layout.row import Row
 from dehyst.layout.rules import RuleError
+from dehyst.layout.switches import SwitchError, check
 
-__all__ = ["Generator", "LayoutError", "build", "load_cell"]
+__all__ = ["Generator", "LayoutError", "SwitchError", "build", "load_cell"]
 
 
 def load_cell(name):
@@ -65,8 +66,11 @@ class Generator:
         writer.write(self.cell.name, self.row, self.boxes, self.labels, path)
 
 
+# a library cell must do what its functions and selectors say before it is drawn
 def build(name, rules=None):
-    return Generator(load_cell(name), rules=rules).build()
+    cell = load_cell(name)
+    check(cell)
+    return Generator(cell, rules=rules).build()
 
 
 def main(argv=None):
@@ -79,7 +83,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         build(args.cell).write(args.out)
-    except (LayoutError, RuleError) as error:
+    except (LayoutError, RuleError, SwitchError) as error:
         print(f"generator: {error}", file=sys.stderr)
         return 1
     return 0

@@ -449,8 +449,18 @@ def cell_lines(data, area):
     for pin in sorted(data.functions):
         lines += output_lines(data, pin)
     for pin in sorted(data.inputs):
+        lines += static_note(data, pin, "    ")
         lines += input_lines(data, pin)
     return lines + ["  }"]
+
+
+def static_note(data, pin, indent):
+    if pin not in data.static_pins:
+        return []
+    moving = ", ".join(sorted(set(data.inputs) - set(data.static_pins)))
+    outputs = ", ".join(sorted(data.functions))
+    return [f"{indent}/* {pin} is a static select with no timing arc. Hold it steady while {moving} moves,",
+            f"{indent}   because a change of {pin} during an edge can put an extra pulse on {outputs}. */"]
 
 
 def library_text(corner_name, cells, char_folder=CHAR_FOLDER, gds_folder=GDS_FOLDER, corners=None):

@@ -287,6 +287,14 @@ def module_text(model, source):
     ]
     if model.inputs:
         lines.append(f"    input {', '.join(model.inputs)};")
+    related = {arc.related_pin for arc in model.arcs}
+    for pin in model.inputs:
+        if pin not in related:
+            moving = ", ".join(sorted(related))
+            lines += ["",
+                      f"    // {pin} is a static select with no timing path. Hold it steady while {moving} moves,",
+                      f"    // because a change of {pin} during an edge can put an extra pulse on "
+                      f"{', '.join(model.outputs)}."]
     lines.append("")
     for output in model.outputs:
         lines.append("    " + gate_line(output, model.functions[output], model.inputs,
