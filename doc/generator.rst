@@ -42,6 +42,9 @@ hands its result to the next.
    * - writer.py
      - Template shapes, pin shapes and labels, and the GDS file (gdstk, fixed
        timestamp).
+   * - switches.py
+     - The switch-level check of a library description (Section 3.1), run
+       before anything is drawn.
    * - generator.py
      - Loads a description, runs the parts in order and reports a
        LayoutError that names the cell and the conflict.
@@ -145,6 +148,32 @@ Routing intent is given by net and level:
 The levels are ``p_edge`` and ``n_edge`` (bridges along the outer edge of
 each band, beside the rails) and ``low``, ``mid`` and ``high`` in the gap.
 
+A library cell also gives ``functions`` (its outputs as Liberty functions),
+``settings`` (static select pins) and, for a pass-gate selector,
+``select(net, by, low, high)``: the selector's output ``net`` passes ``low``
+while ``by`` is 0 and ``high`` while it is 1.
+
+
+3.1 Switch-level check
+----------------------
+
+Before a library cell is drawn, its devices are solved as switches for every
+input state. Each internal gate net is tried at both levels, and an
+assignment is kept when the devices that conduct at those levels drive every
+gate net and output back to the same level without joining the rails. A
+Schmitt stage's feedback devices are solved with the stage, because the
+wrong state of its output makes P3 or N3 fight the stack. The build stops
+with the input state named when no assignment or more than one is kept, or
+when an output differs from its function. A declared selector must have one
+transmission gate to each source, both devices on for the chosen source and
+both off for the other at every input state. A reversed selector or a NAND2
+stack without one of its devices therefore stops the build. A missing
+feedback device leaves the function as it is and is caught by the hysteresis
+testbench instead. The check names no port to the outside, so a description
+whose port names are swapped throughout is consistent to it, and only LVS
+against the hand-written CDL and the logic check against the Verilog model
+see that fault (F2).
+
 
 4. Placement
 ============
@@ -229,4 +258,8 @@ written GDS, and ``make cases`` runs the kit's DRC and LVS on all of them
 through signoff (signoff/cases.toml, drc and lvs only, because they are not
 library cells). The bridge test checks that the generator draws the bridge
 exactly M1.e from the rail. The spacing table is tested at each key's limit
-and just past it, and with two matching rows in both orders.
+and just past it, and with two matching rows in both orders. The
+switch-level check is tested on every library cell, on the select delay with
+its selector reversed and with one pass gate on a single phase, on the NAND2
+without each of its eight stack and pair devices, on a latch, a rail fight and
+a wrong function, and just below and past its limit of 12 internal gate nets.
