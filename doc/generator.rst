@@ -164,14 +164,19 @@ The levels are set once per cell:
   A gap level's Metal1 is as tall as a gate contact's Metal1 (Cnt.a with
   M1.c1 above and below), so wires, gate contacts and landings of one level
   merge flush. In the 3.78 um row the mid level touches both others, so the
-  gap carries at most two wires at one x.
+  gap carries at most two wires at one x, unless the widest P and N devices
+  together are at most 1.50 um wide. Then the three levels keep M1.b from
+  each other and the gap carries three wires.
 
 A diffusion column's contacts fill its Activ less Cnt.c, pushed toward the
-rail. Where a wire of another net passes over the column, the contacts keep
-M1.b plus M1.c1 from that wire, so the column is contacted over part of its
-height. A column of the wire's own net carries its strap up to the wire. A
-rail net's strap runs to its rail. A column whose P and N contacts carry the
-same net and no wire joins them is strapped through the gap.
+rail. Where a wire of another net passes over the column, along the band edge
+or at a gap level, the contacts keep M1.b plus M1.c1 from that wire, so the
+column is contacted over part of its height. A gap wire takes contacts only
+where the contact pitch lets them reach the Activ's gap edge, as in a 0.66 um
+N column under a low wire. A column of the wire's own net carries its strap
+up to the wire. A rail net's strap runs to its rail. A column whose P and N
+contacts carry the same net and no wire joins them is strapped through the
+gap.
 
 Columns are then placed left to right, each at or right of the one before.
 Each column takes the least x at which every one of its shapes keeps the
@@ -228,5 +233,7 @@ beside the rails. A unit test builds each and checks the technique in the
 written GDS, and ``make cases`` runs the kit's DRC and LVS on all of them
 through signoff (signoff/cases.toml, drc and lvs only, because they are not
 library cells). The bridge test checks that the generator draws the bridge
-exactly M1.e from the rail. The spacing table is tested at each key's limit
+exactly M1.e from the rail. A gate wire at high over a wide P rail column and
+one at low over a 0.66 um N rail column each take one contact from the
+column, which keeps M1.b plus M1.c1 from the wire. The spacing table is tested at each key's limit
 and just past it, and with two matching rows in both orders.

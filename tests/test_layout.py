@@ -595,3 +595,51 @@ def test_shapes_on_one_side_of_a_wire_keep_their_parts_there():
     assert (one.y0, one.y1, other.y0, other.y1) == (152, 300, 152, 200)
     ((one, other),) = Placement.beside(short, tall, wire)
     assert (one.y0, one.y1, other.y0, other.y1) == (152, 200, 152, 300)
+
+
+# ==============================================================================
+# Contacts under a gap wire of another net
+# ==============================================================================
+
+def gap_crossing(level, crossed):
+    """Inverter whose gate wire at a gap level passes its rail column, or stops short of it."""
+    other = "low" if level == "high" else "high"
+    if crossed:
+        sticks = [pin("A", level), diff("VDD", "VSS"), gate("P1", "N1", at=level), diff("Y", "Y"), pin("Y", other)]
+    else:
+        sticks = [diff("VDD", "VSS"), gate("P1", "N1", at=level), pin("A", level), diff("Y", "Y"), pin("Y", other)]
+    cell = inverter(sticks, wires=[("A", level), ("Y", other)])
+    if level == "high":
+        cell.pmos("P1", "Y", "A", "VDD", w=1.32, l=0.13)
+    else:
+        cell.nmos("N1", "Y", "A", "VSS", w=0.66, l=0.13)
+    return cell
+
+
+@pytest.mark.parametrize("level, row", [("high", "p"), ("low", "n")])
+def test_gap_wire_cuts_the_contacts_of_a_column_it_passes(level, row):
+    crossed = stdly2_placement(gap_crossing(level, True))
+    clear = stdly2_placement(gap_crossing(level, False))
+    rows = crossed.contact_window(1, row)
+    assert len(rows) == len(clear.contact_window(0, row)) - 1
+    wire = crossed.levels[level]
+    keep = crossed.sizes.metal_space + crossed.sizes.metal_end
+    if row == "p":
+        assert rows[0][0] - wire[1] >= keep
+    else:
+        assert wire[0] - rows[-1][1] >= keep
+    Generator(gap_crossing(level, True)).build()
+
+
+def test_gap_wires_at_two_levels_keep_contacts_from_the_nearer():
+    cell = load_cell("dh_stnand2_1")
+    forward = stdly2_placement(cell)
+    cell.wires.reverse()
+    backward = stdly2_placement(cell)
+    for placement in (forward, backward):
+        assert placement.crossing(5, "n", "low") == "B"
+        assert placement.crossing(5, "n", "mid") == "A"
+        rows = placement.contact_window(5, "n")
+        low = placement.levels["low"]
+        assert low[0] - rows[-1][1] >= placement.sizes.metal_space + placement.sizes.metal_end
+    assert forward.contact_window(5, "n") == backward.contact_window(5, "n")

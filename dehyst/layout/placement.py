@@ -309,6 +309,12 @@ class Placement:
             y1 = min(y1, self.levels["p_edge"][0] - keep)
         if row == "n" and self.crossing(index, row, "n_edge"):
             y0 = max(y0, self.levels["n_edge"][1] + keep)
+        for level in GAP:
+            if self.crossing(index, row, level):
+                if row == "p":
+                    y0 = max(y0, self.levels[level][1] + keep)
+                else:
+                    y1 = min(y1, self.levels[level][0] - keep)
         net = self.nets[row][index]
         if row == "p" and net != "VDD":
             y1 = min(y1, self.row.p_strap_ceiling - sizes.metal_end)
