@@ -126,10 +126,12 @@ gate column of width W / ng. A column holds one item in each row:
 
 ``diff(p, n)`` and ``gate(p, n)`` build the common columns, and
 ``column(p=..., n=...)`` builds a mixed one (a P finger over an N contact,
-for example). ``cut()`` breaks the diffusion of both rows. A gate column may
-carry a gate contact at a named level of the gap, for both rows or for each
-row when P and N carry different nets (a split column, whose finger is cut in
-the gap). ``pin(net, level)`` is a column that holds only the pin's landing.
+for example). ``cut()`` breaks the diffusion of both rows, and ``cut("n")`` or
+``cut("p")`` breaks one row while the island of the other runs on. The next
+island of the broken row may then start under a finger of the other row,
+Act.b from the last one. A gate column may carry a gate contact at a named
+level of the gap, for both rows or for each row when P and N carry different
+nets (a split column, whose finger is cut in the gap). ``pin(net, level)`` is a column that holds only the pin's landing.
 It does not break an island.
 
 Routing intent is given by net and level:
@@ -228,8 +230,8 @@ judge of connectivity.
 Each technique has a small description in tests/cases/ that the earlier
 generator refused, with a hand-written CDL: a split gate column, a two-finger
 device, a long P finger over a short N finger, stepped Activ, an output whose
-P and N contacts sit in different columns, and bridges along both band edges
-beside the rails. A unit test builds each and checks the technique in the
+P and N contacts sit in different columns, bridges along both band edges
+beside the rails, and an N row that breaks under a P island that runs on. A unit test builds each and checks the technique in the
 written GDS, and ``make cases`` runs the kit's DRC and LVS on all of them
 through signoff (signoff/cases.toml, drc and lvs only, because they are not
 library cells). The bridge test checks that the generator draws the bridge

@@ -104,7 +104,7 @@ def drawn(written, name):
 
 def test_every_case_is_built_and_signed_off():
     described = sorted(path.stem for path in CASES.glob("gen_*.py"))
-    assert len(described) == 6
+    assert len(described) == 7
     assert sorted(NAMES) == described
     assert sorted(path.stem for path in CASES.glob("gen_*.cdl")) == described
 
@@ -322,3 +322,25 @@ def test_bridge_sits_m1_e_from_its_rail(written, net, rail, row):
     distance, run = beside(cell, bridge, cell.metal_at(cell.label(rail)))
     assert run > cell.units(RULES["M1.e_cr"])
     assert distance == cell.units(RULES["M1.e"])
+
+
+# ==============================================================================
+# Break in one row only
+# ==============================================================================
+
+def test_row_cut_breaks_n_under_one_p_island(written):
+    cell = drawn(written, "gen_row_cut")
+    p_islands = list((cell.region("Activ") & cell.band("p")).each())
+    n_islands = sorted((polygon.bbox() for polygon in (cell.region("Activ") & cell.band("n")).each()),
+                       key=lambda box: box.left)
+    assert len(p_islands) == 1
+    assert len(n_islands) == 2
+    assert n_islands[1].left - n_islands[0].right >= cell.units(RULES["Act.b"])
+
+
+def test_row_cut_starts_the_n_island_under_a_p_finger(written):
+    cell = drawn(written, "gen_row_cut")
+    p_channels = cell.channels("p")
+    n_columns = list(cell.diffusion_contacts("n"))
+    assert len(p_channels) == 2 and len(n_columns) == 4
+    assert p_channels[1].center().x == n_columns[2]

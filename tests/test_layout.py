@@ -643,3 +643,32 @@ def test_gap_wires_at_two_levels_keep_contacts_from_the_nearer():
         low = placement.levels["low"]
         assert low[0] - rows[-1][1] >= placement.sizes.metal_space + placement.sizes.metal_end
     assert forward.contact_window(5, "n") == backward.contact_window(5, "n")
+
+
+# ==============================================================================
+# Break in one row
+# ==============================================================================
+
+def test_cut_in_unknown_row_stops():
+    with pytest.raises(ValueError, match="cut in row 'x', not p or n"):
+        cut("x")
+
+
+def test_row_cut_leaves_the_other_row_needing_a_gate():
+    cell = inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("Y", "Y"), cut("n"),
+                     diff("Y", "Y")])
+    with pytest.raises(LayoutError, match=r"p diffusion columns touch with no gate between; put a cut\(\)"):
+        Generator(cell).build()
+
+
+@pytest.mark.parametrize("row, other", [("n", "p"), ("p", "n")])
+def test_row_cut_splits_only_its_row(row, other):
+    from dehyst.layout.placement import Placement
+    from dehyst.layout.row import Row
+
+    cell = inverter([pin("A", "mid"), diff("VDD", "VSS"), gate("P1", "N1", at="mid"), diff("Y", "Y"), cut(row),
+                     diff("Y", "Y")])
+    placement = Placement(cell, Row())
+    assert [island.columns for island in placement.islands(row)] == [[1, 2, 3], [5]]
+    with pytest.raises(LayoutError, match=f"{other} diffusion columns touch with no gate between"):
+        placement.islands(other)

@@ -12,7 +12,7 @@ cell.functions = {"Y": "!(A&B)"}
 # ==============================================================================
 
 # The stack and pair devices are narrower than the buffer's so that the gap
-# between the rows holds three wires at one x. A, B and pmid cross each other
+# between the rows holds three wires at one x. A, B and pmid run side by side
 # over the middle of the chain, and the two bands together may be at most
 # 1.50 um tall for that.
 
@@ -35,8 +35,9 @@ cell.pmos("P3", "VSS", "Y", "pmid", w=0.55, l=0.13)
 # ==============================================================================
 
 # One chain in each row, columns matched gate for gate. The P chain starts
-# and ends on pmid, so P3 and N3 sit in staggered islands at the right end
-# as in the buffer.
+# and ends on pmid, and P3 continues it at the right end. Only the N row
+# breaks there, so N3's island starts under P3 and sits staggered as in the
+# buffer, with P3's VSS strap passing over N3's finger.
 cell.sticks = [
     diff("pmid", "VSS"),
     gate("PA1", "NA1", at="mid"),
@@ -50,8 +51,7 @@ cell.sticks = [
     gate("PB2", "NB2", at="low"),
     diff("pmid", "Y"),
     pin("Y", "high"),
-    cut(),
-    diff("pmid", None),
+    cut("n"),
     column(p=finger("P3", at="high"), n=contact("nmid")),
     column(p=contact("VSS"), n=finger("N3")),
     diff(None, "VDD"),

@@ -64,6 +64,7 @@ class Column:
     p: object = None
     n: object = None
     pin: object = None
+    cut: object = None
 
     def item(self, row):
         return getattr(self, row)
@@ -78,9 +79,13 @@ def column(p=None, n=None):
     return Column(p, n)
 
 
-def cut():
-    """Diffusion break in both rows."""
-    return Column(None, None)
+def cut(row=None):
+    """Diffusion break in both rows, or in one row while the other runs on."""
+    if row is None:
+        return Column(None, None)
+    if row not in KINDS.values():
+        raise ValueError(f"cut in row {row!r}, not p or n")
+    return Column(cut=row)
 
 
 def diff(p, n):

@@ -75,7 +75,8 @@ class Placement:
     def islands(self, row):
         islands, current = [], []
         for index in range(len(self.placed)):
-            if self.placed[index].column.pin:
+            column = self.placed[index].column
+            if column.pin or column.cut not in (None, row):
                 continue
             if self.item(index, row) is None:
                 if current:
