@@ -129,10 +129,12 @@ gate column of width W / ng. A column holds one item in each row:
 
 ``diff(p, n)`` and ``gate(p, n)`` build the common columns, and
 ``column(p=..., n=...)`` builds a mixed one (a P finger over an N contact,
-for example). ``cut()`` breaks the diffusion of both rows. A gate column may
-carry a gate contact at a named level of the gap, for both rows or for each
-row when P and N carry different nets (a split column, whose finger is cut in
-the gap). ``pin(net, level)`` is a column that holds only the pin's landing.
+for example). ``cut()`` breaks the diffusion of both rows, and ``cut("n")`` or
+``cut("p")`` breaks one row while the island of the other runs on. The next
+island of the broken row may then start under a finger of the other row,
+Act.b from the last one. A gate column may carry a gate contact at a named
+level of the gap, for both rows or for each row when P and N carry different
+nets (a split column, whose finger is cut in the gap). ``pin(net, level)`` is a column that holds only the pin's landing.
 It does not break an island.
 
 Routing intent is given by net and level:
@@ -193,14 +195,19 @@ The levels are set once per cell:
   A gap level's Metal1 is as tall as a gate contact's Metal1 (Cnt.a with
   M1.c1 above and below), so wires, gate contacts and landings of one level
   merge flush. In the 3.78 um row the mid level touches both others, so the
-  gap carries at most two wires at one x.
+  gap carries at most two wires at one x, unless the widest P and N devices
+  together are at most 1.50 um wide. Then the three levels keep M1.b from
+  each other and the gap carries three wires.
 
 A diffusion column's contacts fill its Activ less Cnt.c, pushed toward the
-rail. Where a wire of another net passes over the column, the contacts keep
-M1.b plus M1.c1 from that wire, so the column is contacted over part of its
-height. A column of the wire's own net carries its strap up to the wire. A
-rail net's strap runs to its rail. A column whose P and N contacts carry the
-same net and no wire joins them is strapped through the gap.
+rail. Where a wire of another net passes over the column, along the band edge
+or at a gap level, the contacts keep M1.b plus M1.c1 from that wire, so the
+column is contacted over part of its height. A gap wire takes contacts only
+where the contact pitch lets them reach the Activ's gap edge, as in a 0.66 um
+N column under a low wire. A column of the wire's own net carries its strap
+up to the wire. A rail net's strap runs to its rail. A column whose P and N
+contacts carry the same net and no wire joins them is strapped through the
+gap.
 
 Columns are then placed left to right, each at or right of the one before.
 Each column takes the least x at which every one of its shapes keeps the
@@ -252,14 +259,17 @@ judge of connectivity.
 Each technique has a small description in tests/cases/ that the earlier
 generator refused, with a hand-written CDL: a split gate column, a two-finger
 device, a long P finger over a short N finger, stepped Activ, an output whose
-P and N contacts sit in different columns, and bridges along both band edges
-beside the rails. A unit test builds each and checks the technique in the
-written GDS, and ``make cases`` runs the kit's DRC and LVS on all of them
+P and N contacts sit in different columns, bridges along both band edges
+beside the rails, and an N row that breaks under a P island that runs on. A
+unit test builds each and checks the technique in the written GDS, and ``make cases`` runs the kit's DRC and LVS on all of them
 through signoff (signoff/cases.toml, drc and lvs only, because they are not
 library cells). The bridge test checks that the generator draws the bridge
-exactly M1.e from the rail. The spacing table is tested at each key's limit
-and just past it, and with two matching rows in both orders. The
-switch-level check is tested on every library cell, on the select delay with
-its selector reversed and with one pass gate on a single phase, on the NAND2
-without each of its eight stack and pair devices, on a latch, a rail fight and
-a wrong function, and just below and past its limit of 12 internal gate nets.
+exactly M1.e from the rail. A gap wire at high over a wide P rail column and
+one at low over a 0.66 um N rail column each take one contact from the
+column, which keeps M1.b plus M1.c1 from the wire. The spacing table is
+tested at each key's limit and just past it, and with two matching rows in
+both orders. The switch-level check is tested on every library cell, on the
+select delay with its selector reversed and with one pass gate on a single
+phase, on the NAND2 without each of its eight stack and pair devices, on a
+latch, a rail fight and a wrong function, and just below and past its limit
+of 12 internal gate nets.
