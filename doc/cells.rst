@@ -84,3 +84,54 @@ reaches the first stage's feedback fingers. The first stage follows with its
 feedback islands staggered as in dh_stbuf_1. The cell takes 15 sites, against
 9 for sg13g2_dlygate4sd3_1, because the second stage has four two-finger stack
 devices and each stage has its own feedback islands.
+
+
+3. dh_stnand2_1
+===============
+
+dh_stnand2_1 is the Schmitt NAND2 of the first reference document (Fig. 4(a),
+first stage), with Y = !(A & B). The N stack runs from VSS through A, B, nmid,
+A and B to Y, and N3 holds nmid towards VDD while Y is high. The P devices
+form two parallel pairs, VDD to pmid and pmid to Y, and P3 pulls pmid towards
+VSS while Y is low. Table 3 gives its devices.
+
+.. table:: Table 3. Devices of dh_stnand2_1, W / L in um.
+
+   ========  ============  ===================================
+   Devices   W / L         Between
+   ========  ============  ===================================
+   NA1, NB1  0.66 / 0.13   VSS to n1, n1 to nmid
+   NA2, NB2  0.66 / 0.13   nmid to n2, n2 to Y
+   N3        0.42 / 0.13   VDD to nmid, gate Y
+   PA1, PB1  0.84 / 0.13   VDD to pmid
+   PA2, PB2  0.84 / 0.13   pmid to Y
+   P3        0.55 / 0.13   VSS to pmid, gate Y
+   ========  ============  ===================================
+
+3.1 Sizing
+----------
+
+The sweep with A and B tied sets the feedback sizes. Both P pairs then turn on
+together and fight P3, which raises V_HL towards mid-rail, while either input
+alone leaves one P device of each pair against P3. The feedback devices keep
+the widths of the buffer's stage, and the stack and pair devices are narrower
+than the buffer's, which gives P3 and N3 more weight. In the schematic probe
+of the design review (Table 5) the start widths of 1.12 and 0.74 um gave a
+tied margin of 58.5 mV at tt. The narrower widths were chosen for the layout
+(Section 3.2), and the extracted cell keeps a tied margin above 60 mV at both
+corners. The cost is drive: the N stack has four devices in series, so the
+output is slower than sg13g2_nand2_1's (README, Table 4).
+
+3.2 Layout
+----------
+
+Each row is one chain, matched gate for gate: pmid, A, VDD, B, pmid, A, Y, B,
+pmid in the P row over VSS, A, n1, B, nmid, A, n2, B, Y in the N row, where n1
+and n2 are uncontacted series nodes. A and B are each joined in Metal1 across
+the middle of the chain, and pmid must pass the VDD column there in the gap,
+so three wires run side by side in the gap. With the present template that
+needs the P and N bands to be at most 1.50 um tall together, which sets the
+widths of 0.84 and 0.66 um. P3 continues the P chain from its last pmid
+column, and only the N row breaks there, so N3's island starts under P3 and
+P3's VSS strap passes over N3's finger. The cell takes 8 sites, with 10 nm to
+spare.

@@ -6,7 +6,8 @@ import json
 
 import pytest
 
-from dehyst.layout.rules import RULE_FILE, RULES, RuleError, Rules, SpacingTable, kit_root, read_layers
+from dehyst.layout.rules import (DECK_FILE, RULE_FILE, RULES, RuleError, Rules, SpacingTable, kit_root,
+                                  read_deck, read_layers)
 from tests.conftest import CASES
 
 
@@ -17,8 +18,43 @@ def kit_values():
 def test_every_rule_is_the_kits_value():
     rules = Rules()
     values = kit_values()
+    stated = read_deck(kit_root() / DECK_FILE)
     for name in RULES:
-        assert rules[name] == values[name.replace(".", "_")]
+        key = name.replace(".", "_")
+        expected = values[key] if key in values else float(stated[name])
+        assert rules[name] == expected
+
+
+def test_rule_that_only_the_maximal_deck_checks_is_read_from_its_message():
+    assert "M2_c1" not in kit_values()
+    assert Rules()["M2.c1"] == 0.05
+
+
+def test_deck_rule_missing_from_both_stops(tmp_path):
+    deck = tmp_path / "deck.drc"
+    deck.write_text('end.().output("M2.c", "Min. Metal2 enclosure of Via1 = 0.005")\n')
+    with pytest.raises(RuleError, match=r"M2\.c1 \(M2_c1\) is missing from .* and .*deck.drc"):
+        Rules(path=kit_root() / RULE_FILE, names={"Gat.a": "", "M2.c1": ""}, deck=deck)
+
+
+def test_deck_message_is_read_by_exact_name(tmp_path):
+    deck = tmp_path / "deck.drc"
+    deck.write_text('end.().output("M2.c", "Min. Metal2 enclosure of Via1 = 0.005")\n'
+                    'end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.06")\n')
+    rules = Rules(path=kit_root() / RULE_FILE, names={"M2.c1": ""}, deck=deck)
+    assert rules["M2.c1"] == 0.06
+
+
+def test_garbled_deck_value_stops(tmp_path):
+    deck = tmp_path / "deck.drc"
+    deck.write_text('end.().output("M2.c1", "Min. Metal2 endcap enclosure = 0.0.5")\n')
+    with pytest.raises(RuleError, match=r"M2\.c1 in .* is not a number: '0\.0\.5'"):
+        Rules(path=kit_root() / RULE_FILE, names={"M2.c1": ""}, deck=deck)
+
+
+def test_missing_deck_stops(tmp_path):
+    with pytest.raises(RuleError, match="rule deck .* is missing"):
+        Rules(path=kit_root() / RULE_FILE, names={"M2.c1": ""}, deck=tmp_path / "none.drc")
 
 
 def test_dotted_name_reads_the_underscored_entry():

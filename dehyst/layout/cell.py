@@ -39,6 +39,7 @@ class Item:
     kind: str
     name: object = None
     at: object = None
+    reach: object = None
 
 
 def contact(net):
@@ -49,8 +50,9 @@ def bare():
     return Item("bare")
 
 
-def finger(device, at=None):
-    return Item("finger", device, at)
+def finger(device, at=None, reach=None):
+    """A finger, its gate contact at a level, and that contact's Metal1 run on to another level."""
+    return Item("finger", device, at, reach)
 
 
 def _diffusion(net):
@@ -65,6 +67,7 @@ class Column:
     n: object = None
     pin: object = None
     cut: object = None
+    split: bool = False
 
     def item(self, row):
         return getattr(self, row)
@@ -75,8 +78,8 @@ def pin(net, level):
     return Column(pin=(net, level))
 
 
-def column(p=None, n=None):
-    return Column(p, n)
+def column(p=None, n=None, split=False):
+    return Column(p, n, split=split)
 
 
 def cut(row=None):
@@ -93,13 +96,18 @@ def diff(p, n):
     return Column(_diffusion(p), _diffusion(n))
 
 
-def gate(p, n, at=None):
-    """Fingers in each row. at is a level for one contact, or {'p': level, 'n': level}."""
+def gate(p, n, at=None, split=False):
+    """Fingers in each row. at is a level for one contact, or {'p': level, 'n': level}.
+
+    A split column keeps the P and N fingers apart in the gap even on one net.
+    """
     if isinstance(at, dict):
         unknown = set(at) - {"p", "n"}
         if unknown:
             raise ValueError(f"gate contact rows {sorted(unknown)} are not p or n")
-        return Column(p and finger(p, at.get("p")), n and finger(n, at.get("n")))
+        return Column(p and finger(p, at.get("p")), n and finger(n, at.get("n")), split=split)
+    if split:
+        raise ValueError("a split column needs a contact level for each row")
     if p:
         return Column(finger(p, at), n and finger(n))
     return Column(None, n and finger(n, at))
@@ -120,6 +128,7 @@ class Cell:
     functions: dict = field(default_factory=dict)
     settings: list = field(default_factory=list)
     selects: list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)
 
     def pmos(self, name, drain, gate, source, w, l, ng=1):
         self.devices[name] = Device(name, "pmos", drain, gate, source, w, l, ng)
@@ -133,6 +142,10 @@ class Cell:
 
     def poly(self, net, level, devices):
         self.bars.append((net, level, tuple(devices)))
+
+    def metal2(self, net, level, devices=None):
+        """Metal2 at a gap level over everything, with Via1 where the net meets the level."""
+        self.jumpers.append((net, level, None if devices is None else tuple(devices)))
 
     def select(self, net, by, low, high):
         """Pass-gate selector: net passes low while by is 0 and high while by is 1."""

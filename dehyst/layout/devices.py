@@ -53,6 +53,7 @@ KINDS = {
     ("GatPoly", "pad"):    {"GatPoly", "GatPoly off Activ"},
     ("Cont", "diff"):      {"Cont", "Cont on Activ"},
     ("Cont", "gate"):      {"Cont", "Cont on GatPoly"},
+    ("Via1", ""):          {"Via1"},
 }
 
 
@@ -98,6 +99,11 @@ class DeviceRules:
         self.poly_to_activ = rule("Gat.d")
         self.via = rule("V1.a")
         self.via_end = rule("V1.c1")
+        self.via_side = rule("V1.c")
+        self.metal2_width = rule("Mn.a")
+        self.metal2_space = rule("Mn.b")
+        self.metal2_side = rule("Mn.c")
+        self.metal2_end = rule("M2.c1")
 
     @property
     def contact_edges(self):

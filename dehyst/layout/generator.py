@@ -44,6 +44,7 @@ class Generator:
                 shapes.append((rect.layer, placed.x + rect.dx0, rect.y0, placed.x + rect.dx1, rect.y1, rect.net))
         shapes += routing.wires()
         shapes += routing.bars()
+        shapes += routing.check_jumpers()
         for row in ROWS:
             shapes += placement.activ_joins(row)
         template = writer.template_boxes(self.row, self.width)

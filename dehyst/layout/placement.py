@@ -149,7 +149,7 @@ class Placement:
     def joined(self, index):
         """P and N fingers of one column on one net share one poly line."""
         nets = [self.gate_net(index, row) for row in ROWS]
-        return nets[0] is not None and nets[0] == nets[1]
+        return nets[0] is not None and nets[0] == nets[1] and not self.placed[index].column.split
 
     # ==========================================================================
     # Vertical geometry
@@ -249,6 +249,7 @@ class Placement:
                 columns |= {index for index, placed in enumerate(self.placed) if placed.column.pin == (net, level)}
             else:
                 columns = self.device_columns(net, level, devices, gate_contacts)
+                columns |= {index for index, placed in enumerate(self.placed) if placed.column.pin == (net, level)}
             if len(columns) < 2:
                 self.fail(f"wire of {net} at {level} reaches fewer than two columns")
             self.wire_span[(net, level, devices)] = (min(columns), max(columns))
@@ -269,6 +270,32 @@ class Placement:
                 self.fail(f"poly bar of {net} joins fewer than two columns")
             self.bar_span[(net, level, devices)] = (min(columns)[0], max(columns)[0], columns)
 
+        self.jumper_span = {}
+        for net, level, devices in self.cell.jumpers:
+            if level not in GAP:
+                self.fail(f"Metal2 of {net} at {level!r}, not one of {list(GAP)}")
+            if (net, level, devices) in self.jumper_span:
+                self.fail(f"two Metal2 lines of {net} at {level}")
+            anchors = self.jumper_anchors(net, level, devices, gate_contacts)
+            if len(anchors) < 2:
+                self.fail(f"Metal2 of {net} at {level} reaches fewer than two columns")
+            self.jumper_span[(net, level, devices)] = anchors
+
+    def jumper_anchors(self, net, level, devices, gate_contacts):
+        """Columns where a Metal2 line takes a Via1: contacts, gate contacts and runs at its level."""
+        if devices is None:
+            columns = {index for index, row in self.contacts_of(net) if level in REACH[row]}
+            columns |= {index for index, _, gate, at in gate_contacts if gate == net and at == level}
+        else:
+            columns = self.device_columns(net, level, devices, gate_contacts)
+        for index in range(len(self.placed)):
+            for row in ROWS:
+                item = self.item(index, row)
+                if item is None or item.kind != "finger" or item.reach != level:
+                    continue
+                if self.gate_net(index, row) == net and (devices is None or item.name in devices):
+                    columns.add(index)
+        return sorted(columns)
     def device_columns(self, net, level, devices, gate_contacts):
         """Columns where the named devices meet the net at a level."""
         columns = set()
@@ -336,6 +363,9 @@ class Placement:
         for (wire_net, level, _), (first, last) in self.wire_span.items():
             if wire_net == net and first <= index <= last and level in REACH[row]:
                 y0, y1 = min(y0, self.levels[level][0]), max(y1, self.levels[level][1])
+        for (jumper_net, level, _), anchors in self.jumper_span.items():
+            if jumper_net == net and index in anchors and level in REACH[row]:
+                y0, y1 = min(y0, self.levels[level][0]), max(y1, self.levels[level][1])
         return y0, y1
 
     def diffusion_rects(self, index):
@@ -357,7 +387,9 @@ class Placement:
         if len(straps) == 2 and straps["p"][0] == straps["n"][0] and straps["p"][0] not in RAILS:
             net = straps["p"][0]
             if not any(wire_net == net and first <= index <= last and level in GAP
-                       for (wire_net, level, _), (first, last) in self.wire_span.items()):
+                       for (wire_net, level, _), (first, last) in self.wire_span.items()) and \
+                    not any(jumper_net == net and index in anchors
+                            for (jumper_net, _, _), anchors in self.jumper_span.items()):
                 straps = {"p": (net, (straps["n"][1][0], straps["p"][1][1]))}
         edges = self.sizes.contact_edges
         for net, (y0, y1) in straps.values():
@@ -391,6 +423,14 @@ class Placement:
             if item.at is not None:
                 reach += sizes.pad_span(self.contact_levels[item.at])
                 rects += sizes.gate_contact(self.contact_levels[item.at], length, net)
+            if item.reach is not None:
+                if item.at is None or item.reach not in GAP:
+                    self.fail(f"{item.name} runs its gate contact on to {item.reach!r} "
+                              f"from {item.at!r}; both must be gap levels")
+                spans = [self.levels[item.at], self.levels[item.reach]]
+                left_edge, right_edge = sizes.contact_edges
+                rects.append(Rect("Metal1", left_edge, min(low for low, _ in spans),
+                                  right_edge, max(high for _, high in spans), net))
             for (_, level, _), (_, _, members) in self.bar_span.items():
                 if (index, row) in members:
                     reach += sizes.pad_span(self.contact_levels[level])
@@ -431,13 +471,29 @@ class Placement:
                     if first.net == second.net and wide and 0 < gap < space:
                         self.fail(f"{layer} of {first.net} leaves a notch in column {index}")
 
+    def via_rects(self, index):
+        """Metal1 landing and Via1 of every Metal2 line that stops at this column."""
+        sizes = self.sizes
+        rects = []
+        for (net, level, _), anchors in sorted(self.jumper_span.items(), key=str):
+            if index not in anchors:
+                continue
+            y0, y1 = self.levels[level]
+            middle = (y0 + y1) // 2
+            left, right = centred(sizes.landing)
+            rects.append(Rect("Metal1", left, y0, right, y1, net))
+            low = middle - sizes.via // 2
+            left, right = centred(sizes.via)
+            rects.append(Rect("Via1", left, low, right, low + sizes.via, net))
+        return rects
+
     def shapes(self):
         self.spans()
         for index, placed in enumerate(self.placed):
             if placed.column.pin:
                 placed.rects = self.pin_rects(index)
             else:
-                placed.rects = self.diffusion_rects(index) + self.finger_rects(index)
+                placed.rects = self.diffusion_rects(index) + self.finger_rects(index) + self.via_rects(index)
             self.check_column(index, placed.rects)
 
     # ==========================================================================

@@ -105,6 +105,20 @@ class Routing:
             for index, row in columns[1:]:
                 join(("finger", index, row), ("finger",) + columns[0])
 
+        # a Metal2 line joins whatever the net has in each of its columns
+        for (net, level, _), anchors in placement.jumper_span.items():
+            anchor = ("metal2", net, level)
+            for index in anchors:
+                for row in ROWS:
+                    item = placement.item(index, row)
+                    if item is None or item.kind == "bare":
+                        continue
+                    if item.kind == "contact" and item.name == net and level in REACH[row]:
+                        join(("contact", index, row), anchor)
+                    if item.kind == "finger" and placement.gate_net(index, row) == net and \
+                            level in (item.at, item.reach):
+                        join(("finger", index, row), anchor)
+
         for net, nodes in sorted(members.items()):
             groups = {find(node) for node in nodes}
             if len(groups) > 1:
@@ -133,6 +147,32 @@ class Routing:
                     if rect.layer == "Metal1" and rect.net == net and rect.y0 <= y0 and rect.y1 >= y1:
                         ends += [placed.x + rect.dx0, placed.x + rect.dx1]
             boxes.append(("Metal1", min(ends), y0, max(ends), y1, net))
+        return boxes
+
+    def jumpers(self):
+        """Metal2 lines, each past its outer vias by the end enclosure."""
+        placement, sizes = self.placement, self.sizes
+        boxes = []
+        height = max(sizes.metal2_width, sizes.via + 2 * sizes.metal2_side)
+        left, right = centred(sizes.via)
+        for (net, level, _), anchors in sorted(placement.jumper_span.items(), key=str):
+            y0, y1 = placement.levels[level]
+            low = (y0 + y1) // 2 - height // 2
+            x0 = placement.placed[anchors[0]].x + left - sizes.metal2_end
+            x1 = placement.placed[anchors[-1]].x + right + sizes.metal2_end
+            boxes.append(("Metal2", x0, low, x1, low + height, net))
+        return boxes
+
+    def check_jumpers(self):
+        boxes = self.jumpers()
+        for position, first in enumerate(boxes):
+            for second in boxes[position + 1:]:
+                if first[5] == second[5]:
+                    continue
+                across = max(second[1] - first[3], first[1] - second[3])
+                gap = max(second[2] - first[4], first[2] - second[4])
+                if not apart(across, gap, self.sizes.metal2_space):
+                    self.fail(f"Metal2 of {first[5]} runs {self.row.um(max(across, gap))} um from {second[5]}")
         return boxes
 
     def bars(self):

@@ -4,10 +4,12 @@
 
 import json
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+DECK_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 
 
@@ -42,7 +44,13 @@ RULES = {
     "M1.e_w": "Metal1 width above which M1.e holds",
     "M1.e_cr": "Metal1 parallel run above which M1.e holds",
     "V1.a":   "Via1 size",
+    "V1.b":   "Via1 space",
+    "V1.c":   "Metal1 enclosure of Via1",
     "V1.c1":  "Metal1 end enclosure of Via1",
+    "Mn.a":   "Metal2 width",
+    "Mn.b":   "Metal2 space",
+    "Mn.c":   "Metal2 enclosure of Via1",
+    "M2.c1":  "Metal2 end enclosure of Via1",
     "Gat.e":  "GatPoly area",
     "Cnt.g1": "pSD space to Cont on n+ Activ",
     "Cnt.g2": "pSD overlap of Cont on p+ Activ",
@@ -80,18 +88,43 @@ def read_rule_file(path):
     return values
 
 
+def read_deck(path):
+    """Values that the maximal deck states in its rule messages, by rule name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"rule deck {path} is missing")
+    found = {}
+    for name, value in re.findall(r'output\("([\w.]+)",\s*"[^"]*=\s*([-\d.]+)\s*"\)', path.read_text()):
+        found.setdefault(name, value)
+    return found
+
+
 class Rules:
     """Rule values in um, looked up by the layout rules' names."""
 
-    def __init__(self, kit=KIT, path=None, names=RULES):
+    # A rule that only the maximal deck checks is missing from the rule file,
+    # so its value is read from the deck's own message for that rule.
+    def __init__(self, kit=KIT, path=None, names=RULES, deck=None):
         self.kit = kit
         self.path = Path(path) if path else kit_root(kit) / RULE_FILE
+        if deck is None and path is None:
+            deck = kit_root(kit) / DECK_FILE
         values = read_rule_file(self.path)
+        stated = None
         self.values = {}
         for rule in names:
             key = deck_name(rule)
             if key not in values:
-                raise RuleError(f"rule {rule} ({key}) is missing from {self.path}")
+                if deck is None:
+                    raise RuleError(f"rule {rule} ({key}) is missing from {self.path}")
+                stated = read_deck(deck) if stated is None else stated
+                if rule not in stated:
+                    raise RuleError(f"rule {rule} ({key}) is missing from {self.path} and {deck}")
+                try:
+                    self.values[rule] = float(stated[rule])
+                except ValueError:
+                    raise RuleError(f"rule {rule} in {deck} is not a number: {stated[rule]!r}") from None
+                continue
             value = values[key]
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise RuleError(f"rule {rule} ({key}) in {self.path} is not a number: {value!r}")
@@ -121,6 +154,7 @@ SPACING = (
     ("Cont on Activ",     "GatPoly",  "any",       None,     None,      "Cnt.f"),
     ("Cont on GatPoly",   "Activ",    "any",       None,     None,      "Cnt.e"),
     ("GatPoly off Activ", "Activ",    "any",       None,     None,      "Gat.d"),
+    ("Via1",              "Via1",     "any",       None,     None,      "V1.b"),
 )
 
 
@@ -167,6 +201,8 @@ LAYERS = {
     "Metal1":     "Metal1.drawing",
     "Metal1.pin": "Metal1.pin",
     "Metal1.text": "Metal1.text",
+    "Via1":       "Via1.drawing",
+    "Metal2":     "Metal2.drawing",
     "pSD":        "pSD.drawing",
     "NWell":      "NWell.drawing",
     "prBoundary": "prBoundary.boundary",

@@ -24,13 +24,13 @@ def number(value):
 
 
 def rectangles(region, dbu):
-    """Rectangles that tile a merged Metal1 region, in um, sorted."""
+    """Rectangles that tile a merged metal region, in um, sorted."""
     boxes = []
     for polygon in region.each_merged():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if piece.area() != box.area():
-                raise LefError(f"Metal1 piece {piece} is not rectilinear")
+                raise LefError(f"metal piece {piece} is not rectilinear")
             boxes.append(tuple(round(value * dbu, 4) for value in (box.left, box.bottom, box.right, box.top)))
     return sorted(boxes)
 
@@ -79,6 +79,7 @@ def abstract(gds, name, directions):
             raise LefError(f"{name}: two pins share one piece of Metal1")
         taken += shapes
     obstruction = metal - taken
+    upper = region("Metal2").merged()
 
     width = boundary.width() * dbu
     height = boundary.height() * dbu
@@ -104,10 +105,14 @@ def abstract(gds, name, directions):
         for box in rectangles(ports[net], dbu):
             lines.append("        RECT " + " ".join(number(value) for value in box) + " ;")
         lines += ["    END", f"  END {net}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for box in rectangles(obstruction, dbu):
-            lines.append("      RECT " + " ".join(number(value) for value in box) + " ;")
+    if not obstruction.is_empty() or not upper.is_empty():
+        lines.append("  OBS")
+        for layer, shapes in (("Metal1", obstruction), ("Metal2", upper)):
+            if shapes.is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for box in rectangles(shapes, dbu):
+                lines.append("      RECT " + " ".join(number(value) for value in box) + " ;")
         lines.append("  END")
     lines.append(f"END {name}")
     return lines
