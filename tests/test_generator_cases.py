@@ -104,7 +104,7 @@ def drawn(written, name):
 
 def test_every_case_is_built_and_signed_off():
     described = sorted(path.stem for path in CASES.glob("gen_*.py"))
-    assert len(described) == 7
+    assert len(described) == 8
     assert sorted(NAMES) == described
     assert sorted(path.stem for path in CASES.glob("gen_*.cdl")) == described
 

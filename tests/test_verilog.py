@@ -206,23 +206,33 @@ def test_command_line(library, tmp_path, capsys):
 # Committed models against the committed typical Liberty
 # ==============================================================================
 
-def table_entry(text, cell, kind):
+def arc_entries(text, cell):
+    """Grid-point cell_rise and cell_fall of each timing group, by related pin and condition."""
     body = text[text.index(f"cell ({cell})"):]
-    block = body[body.index(f"{kind} (TIMING_DELAY_7x7ds1)"):]
-    block = block[:block.index("}")]
-    slews = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', block).group(1).split(",")]
-    loads = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', block).group(1).split(",")]
-    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([\d.,\s e-]+)"', block)[2:]]
-    return rows[slews.index(0.0966)][loads.index(0.0234)]
+    body = body[:body.index("\n  cell (") if "\n  cell (" in body else len(body)]
+    found = {}
+    for group in re.findall(r"timing \(\) \{(.*?)\n      \}", body, re.S):
+        related = re.search(r'related_pin : "(\w+)"', group).group(1)
+        condition = re.search(r'when : "([^"]+)"', group)
+        entries = []
+        for kind in ("cell_rise", "cell_fall"):
+            block = group[group.index(f"{kind} (TIMING_DELAY_7x7ds1)"):]
+            block = block[:block.index("}")]
+            slews = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', block).group(1).split(",")]
+            loads = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', block).group(1).split(",")]
+            rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([\d.,\s e-]+)"', block)[2:]]
+            entries.append(f"{rows[slews.index(0.0966)][loads.index(0.0234)]:.3f}")
+        key = (related, condition.group(1).replace("!", "~") if condition else None)
+        found[key] = tuple(entries)
+    return found
 
 
 @pytest.mark.parametrize("model", sorted((ROOT / "verilog").glob("*.v")), ids=lambda path: path.stem)
 def test_committed_delays_are_the_typical_entries(model):
     text = (ROOT / "lib" / "dehyst_typ_1p20V_25C.lib").read_text()
-    rise = f"{table_entry(text, model.stem, 'cell_rise'):.3f}"
-    fall = f"{table_entry(text, model.stem, 'cell_fall'):.3f}"
-    assert rise != fall, "equal rise and fall would hide a swap"
+    entries = arc_entries(text, model.stem)
+    assert all(rise != fall for rise, fall in entries.values()), "equal rise and fall would hide a swap"
     lines = specify_lines(model.read_text())
-    assert lines
+    assert len(lines) == 2 * len(entries)
     for line in lines:
-        assert (line["rise"], line["fall"]) == (rise, fall)
+        assert (line["rise"], line["fall"]) == entries[(line["related"], line["when"])]

@@ -90,6 +90,19 @@ class Routing:
             if p_item and n_item and p_item.kind == n_item.kind == "contact" and p_item.name == n_item.name:
                 join(("contact", index, "p"), ("contact", index, "n"))
 
+        # a gate contact run on to another level meets that level's Metal1 in its column
+        for index in range(len(placement.placed)):
+            for row in ROWS:
+                item = placement.item(index, row)
+                if item is None or item.kind != "finger" or item.reach is None:
+                    continue
+                net = placement.gate_net(index, row)
+                for other in ROWS:
+                    partner = placement.item(index, other)
+                    if other != row and partner is not None and partner.kind == "finger" and \
+                            partner.at == item.reach and placement.gate_net(index, other) == net:
+                        join(("finger", index, row), ("finger", index, other))
+
         for (net, level, _), (first, last) in placement.wire_span.items():
             anchor = ("wire", net, level, first)
             for index in range(first, last + 1):
@@ -99,7 +112,8 @@ class Routing:
                         continue
                     if item.kind == "contact" and item.name == net and level in REACH[row]:
                         join(("contact", index, row), anchor)
-                    if item.kind == "finger" and item.at == level and placement.gate_net(index, row) == net:
+                    if item.kind == "finger" and level in (item.at, item.reach) and \
+                            placement.gate_net(index, row) == net:
                         join(("finger", index, row), anchor)
         for (net, level, _), (_, _, columns) in placement.bar_span.items():
             for index, row in columns[1:]:
