@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   ?= dh_stbuf_1 dh_stdly2_1 dh_stnand2_1
+CELLS   ?= dh_stbuf_1 dh_stdly2_1 dh_pdly2_1 dh_stnand2_1
 CELL    ?= $(CELLS)
 CORNERS ?= tt ss
 JOBS    ?= $(shell nproc)

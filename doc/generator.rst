@@ -134,8 +134,12 @@ for example). ``cut()`` breaks the diffusion of both rows, and ``cut("n")`` or
 island of the broken row may then start under a finger of the other row,
 Act.b from the last one. A gate column may carry a gate contact at a named
 level of the gap, for both rows or for each row when P and N carry different
-nets (a split column, whose finger is cut in the gap). ``pin(net, level)`` is a column that holds only the pin's landing.
-It does not break an island.
+nets (a split column, whose finger is cut in the gap). ``split=True`` cuts a
+column whose P and N fingers carry one net, so a poly bar at mid can pass
+between them. ``finger(device, at=level, reach=other)`` runs a gate contact's
+Metal1 on to a second level of the gap, over the poly of its own column.
+``pin(net, level)`` is a column that holds only the pin's landing. It does not
+break an island.
 
 Routing intent is given by net and level:
 
@@ -145,7 +149,11 @@ Routing intent is given by net and level:
   columns where those devices meet the net, so one net can cross a signal
   column along a band edge and a rail column in the gap;
 - ``poly(net, level, devices)`` draws a horizontal poly bar in the gap that
-  joins the fingers of the named devices.
+  joins the fingers of the named devices;
+- ``metal2(net, level, devices)`` draws a Metal2 line at a gap level with a
+  Via1 in every column where the net reaches that level (a contact's strap, a
+  gate contact or a contact's run), so the net passes over walls of other
+  nets. The kit's sg13g2_sdfbbp_1 also draws Metal2 inside the cell.
 
 The levels are ``p_edge`` and ``n_edge`` (bridges along the outer edge of
 each band, beside the rails) and ``low``, ``mid`` and ``high`` in the gap.
@@ -230,6 +238,14 @@ whole sites, so abutted cells keep every spacing.
 
 5. Routing
 ==========
+
+A Metal2 line's Via1 sits on a Metal1 landing as tall as its level and as
+wide as Via1 with V1.c1 on both sides. The line is Mn.a tall, which gives
+Via1 its Mn.c above and below, and it runs M2.c1 past its outer vias. Two
+Metal2 lines of different nets keep Mn.b, so lines at neighbouring levels
+need the three-level gap. M2.c1 is checked only by the kit's maximal deck and
+is missing from the rule file, so its value is read from that deck's message
+for the rule. The LEF abstract carries every Metal2 shape as an obstruction.
 
 A wire runs from the leftmost to the rightmost of its net's shapes at its
 level. A column between its ends must hold nothing of another net within the

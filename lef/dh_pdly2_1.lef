@@ -7,7 +7,7 @@ MACRO dh_pdly2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dh_pdly2_1 0 0 ;
-  SIZE 13.44 BY 3.78 ;
+  SIZE 12.96 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -23,7 +23,7 @@ MACRO dh_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.38 1.15 13.135 1.41 ;
+        RECT 11.9 1.15 12.655 1.41 ;
     END
   END S
   PIN X
@@ -31,8 +31,8 @@ MACRO dh_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.265 0.71 9.425 3 ;
-        RECT 9.425 2.11 9.775 2.37 ;
+        RECT 8.785 0.71 8.945 3 ;
+        RECT 8.945 2.11 9.295 2.37 ;
     END
   END X
   PIN VDD
@@ -41,15 +41,14 @@ MACRO dh_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 13.44 4 ;
+        RECT 0 3.56 12.96 4 ;
         RECT 0.18 2.68 0.34 3.56 ;
         RECT 2.76 0.76 2.92 3.56 ;
-        RECT 3.27 2.74 3.43 3.56 ;
-        RECT 4.29 2.68 4.45 3.56 ;
-        RECT 6.84 0.76 7 3.56 ;
-        RECT 8.67 2.74 8.83 3.56 ;
-        RECT 10.21 2.74 10.37 3.56 ;
-        RECT 12.635 2.74 12.795 3.56 ;
+        RECT 3.81 2.68 3.97 3.56 ;
+        RECT 6.36 0.76 6.52 3.56 ;
+        RECT 8.19 2.74 8.35 3.56 ;
+        RECT 9.73 2.74 9.89 3.56 ;
+        RECT 12.4 2.74 12.56 3.56 ;
     END
   END VDD
   PIN VSS
@@ -58,15 +57,14 @@ MACRO dh_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 13.44 0.22 ;
+        RECT 0 -0.22 12.96 0.22 ;
         RECT 0.18 0.22 0.34 0.76 ;
         RECT 2.42 0.22 2.58 2.86 ;
-        RECT 3.27 0.22 3.43 0.92 ;
-        RECT 4.29 0.22 4.45 0.76 ;
-        RECT 6.5 0.22 6.66 2.86 ;
-        RECT 8.67 0.22 8.83 0.97 ;
-        RECT 10.21 0.22 10.37 0.97 ;
-        RECT 12.635 0.22 12.795 0.92 ;
+        RECT 3.81 0.22 3.97 0.76 ;
+        RECT 6.02 0.22 6.18 2.86 ;
+        RECT 8.19 0.22 8.35 0.97 ;
+        RECT 9.73 0.22 9.89 0.97 ;
+        RECT 12.4 0.22 12.56 0.92 ;
     END
   END VSS
   OBS
@@ -81,41 +79,41 @@ MACRO dh_pdly2_1
       RECT 1.475 2.11 2.24 2.37 ;
       RECT 1.825 2.6 1.985 3.34 ;
       RECT 2.08 0.44 2.24 1.02 ;
-      RECT 3.78 0.66 3.94 3 ;
-      RECT 3.94 1.63 5.215 1.89 ;
-      RECT 4.8 0.44 6.16 0.6 ;
-      RECT 4.8 0.6 4.96 0.76 ;
-      RECT 4.8 2.68 4.96 3.18 ;
-      RECT 4.8 3.18 5.905 3.34 ;
-      RECT 5.33 2.11 6.32 2.37 ;
-      RECT 5.395 0.78 5.555 2.11 ;
-      RECT 5.395 2.37 5.555 3 ;
-      RECT 5.905 2.6 6.065 3.34 ;
-      RECT 6.16 0.44 6.32 1.02 ;
-      RECT 7.285 2.11 7.575 2.37 ;
-      RECT 7.35 0.66 7.51 2.11 ;
-      RECT 7.35 2.37 7.51 3 ;
-      RECT 7.69 1.63 7.98 1.89 ;
-      RECT 7.755 1.89 7.915 2.37 ;
-      RECT 8.16 0.66 8.32 2.11 ;
-      RECT 8.16 2.11 8.32 3 ;
-      RECT 8.32 2.11 8.925 2.37 ;
-      RECT 8.925 1.15 9.085 2.37 ;
-      RECT 9.955 1.15 10.115 2.11 ;
-      RECT 9.955 2.11 10.72 2.37 ;
-      RECT 10.72 0.66 10.88 3 ;
-      RECT 11.06 1.63 11.35 1.89 ;
-      RECT 11.125 1.15 11.285 1.63 ;
-      RECT 11.465 1.15 11.755 1.41 ;
-      RECT 11.53 0.66 11.69 1.15 ;
-      RECT 11.53 1.41 11.69 3 ;
-      RECT 11.975 1.63 12.265 1.89 ;
-      RECT 12.04 0.66 12.2 1.63 ;
-      RECT 12.04 1.89 12.2 3 ;
+      RECT 3.27 0.66 3.43 3 ;
+      RECT 3.43 1.63 4.735 1.89 ;
+      RECT 4.32 0.44 5.68 0.6 ;
+      RECT 4.32 0.6 4.48 0.76 ;
+      RECT 4.32 2.68 4.48 3.18 ;
+      RECT 4.32 3.18 5.425 3.34 ;
+      RECT 4.85 2.11 5.84 2.37 ;
+      RECT 4.915 0.78 5.075 2.11 ;
+      RECT 4.915 2.37 5.075 3 ;
+      RECT 5.425 2.6 5.585 3.34 ;
+      RECT 5.68 0.44 5.84 1.02 ;
+      RECT 6.805 2.11 7.095 2.37 ;
+      RECT 6.87 0.66 7.03 2.11 ;
+      RECT 6.87 2.37 7.03 3 ;
+      RECT 7.21 1.63 7.5 1.89 ;
+      RECT 7.275 1.89 7.435 2.37 ;
+      RECT 7.68 0.66 7.84 2.11 ;
+      RECT 7.68 2.11 7.84 3 ;
+      RECT 7.84 2.11 8.445 2.37 ;
+      RECT 8.445 1.15 8.605 2.37 ;
+      RECT 9.475 1.15 9.635 2.11 ;
+      RECT 9.475 2.11 10.24 2.37 ;
+      RECT 10.24 0.66 10.4 3 ;
+      RECT 10.58 1.63 10.87 1.89 ;
+      RECT 10.645 1.15 10.805 1.63 ;
+      RECT 10.985 1.15 11.275 1.41 ;
+      RECT 11.05 0.66 11.21 1.15 ;
+      RECT 11.05 1.41 11.21 3 ;
+      RECT 11.495 1.63 11.785 1.89 ;
+      RECT 11.56 0.66 11.72 1.63 ;
+      RECT 11.56 1.89 11.72 3 ;
     LAYER Metal2 ;
-      RECT 1.25 1.18 11.755 1.38 ;
-      RECT 5.33 2.14 7.575 2.34 ;
-      RECT 7.69 1.66 12.265 1.86 ;
+      RECT 1.25 1.18 11.275 1.38 ;
+      RECT 4.85 2.14 7.095 2.34 ;
+      RECT 7.21 1.66 11.785 1.86 ;
   END
 END dh_pdly2_1
 

@@ -73,10 +73,8 @@ cell.sticks = [
     column(p=contact("VSS"), n=finger("N3")),
     diff(None, "VDD"),
     cut(),
-    diff("VDD", "VSS"),
-    gate("P4", "N4"),
     diff("m", "m"),
-    cut(),
+    gate("P4", "N4"),
     diff("VDD", "VSS"),
     gate("P5", "N5", at="mid"),
     diff("pmid2", "nmid2"),
@@ -105,8 +103,8 @@ cell.sticks = [
     cut(),
     diff("SB", "SB"),
     gate("P8", "N8", at="low"),
-    diff("VDD", "VSS"),
     pin("S", "low"),
+    diff("VDD", "VSS"),
 ]
 
 # ==============================================================================
