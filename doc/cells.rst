@@ -135,3 +135,54 @@ widths of 0.84 and 0.66 um. P3 continues the P chain from its last pmid
 column, and only the N row breaks there, so N3's island starts under P3 and
 P3's VSS strap passes over N3's finger. The cell takes 8 sites, with 10 nm to
 spare.
+
+
+4. dh_pdly2_1
+=============
+
+dh_pdly2_1 is a delay of one or two Schmitt stages, picked by a static select
+S (X = A at either setting). The first Schmitt stage gives n1 = !A. An
+inverter and a second Schmitt stage give n2 = !A one stage later. A
+transmission gate passes n1 to sel while S is low, a second one passes n2
+while S is high, and the output inverter gives X from sel. A select inverter
+gives SB for the gates. S has no timing arc to X, so the Liberty and the
+Verilog model carry the A arcs under the conditions !S and S, and both note
+that S must be held steady while A moves. Table 4 gives the devices.
+
+.. table:: Table 4. Devices of dh_pdly2_1, W / L in um.
+
+   ===============  ============  ============  ==========================
+   Part             P             N             Feedback P, N
+   ===============  ============  ============  ==========================
+   Schmitt stages   0.84 / 0.13   0.58 / 0.13   0.42 / 0.13, 0.32 / 0.13
+   inverter n1, m   0.56 / 0.13   0.42 / 0.13   none
+   select inverter  0.56 / 0.13   0.42 / 0.13   none
+   pass gates       0.56 / 0.13   0.42 / 0.13   none
+   output inverter  2 x 0.56      2 x 0.37      none
+   ===============  ============  ============  ==========================
+
+The Schmitt stages are the buffer's stage at three quarters of its widths, so
+their thresholds stay close to the buffer's. The output inverter has the
+buffer's output widths in two fingers.
+
+4.1 Layout
+----------
+
+The first stage, the inverter and the second stage run left to right as in
+dh_stbuf_1, with the inverter turned so that it shares its rail column with
+the second stage. The pass gate of n2, the output inverter, the pass gate of
+n1 and the select inverter follow. Each pass gate is an island of its own,
+with its source, its split gate column and sel. The output inverter has one
+finger on each side of X, and each finger is split on sel, with its P
+contact run down to the N contact, so that S can pass between the P and N
+contacts as one poly bar at mid. That bar joins the S fingers of both pass
+gates and of the select inverter.
+
+Three nets cannot reach their columns in Metal1 or poly, because walls of
+other nets stand in the way: SB, whose contacts on the two pass gates lie
+inside the walls of n1, n2 and sel, and n1 and n2, whose pass gates stand
+away from their stages. Each of them runs on one Metal2 line (n1 at low, SB
+at mid, n2 at high), with a Via1 where it meets its own Metal1. Every device
+is at most 0.84 um (P) or 0.58 um (N) wide, so the three gap levels keep
+Mn.b between their Metal2 lines. The cell takes 27 sites, against 26 for two
+sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1.

@@ -344,3 +344,64 @@ def test_row_cut_starts_the_n_island_under_a_p_finger(written):
     n_columns = list(cell.diffusion_contacts("n"))
     assert len(p_channels) == 2 and len(n_columns) == 4
     assert p_channels[1].center().x == n_columns[2]
+
+
+# ==============================================================================
+# Metal2 line over a wall
+# ==============================================================================
+
+def jumper_shapes(written):
+    gds = written["gen_jumper"]
+    return (shapes_on(gds, "gen_jumper", LAYERS["Metal2"]), shapes_on(gds, "gen_jumper", LAYERS["Via1"]),
+            shapes_on(gds, "gen_jumper", LAYERS["Metal1"]), drawn(written, "gen_jumper"))
+
+
+def test_metal2_line_lands_on_a_via_at_each_end(written):
+    metal2, vias, _, cell = jumper_shapes(written)
+    (line,) = [polygon.bbox() for polygon in metal2.each()]
+    boxes = sorted((polygon.bbox() for polygon in vias.each()), key=lambda box: box.left)
+    assert len(boxes) == 2
+    for box in boxes:
+        assert box.width() == box.height() == cell.units(RULES["V1.a"])
+    assert line.height() == cell.units(RULES["Mn.a"])
+    assert boxes[0].left - line.left == cell.units(RULES["M2.c1"])
+    assert line.right - boxes[-1].right == cell.units(RULES["M2.c1"])
+    assert line.top - boxes[0].top >= cell.units(RULES["Mn.c"])
+    assert boxes[0].bottom - line.bottom >= cell.units(RULES["Mn.c"])
+
+
+def test_via_landing_keeps_v1_c1_along_x_and_v1_c_along_y(written):
+    _, vias, metal1, cell = jumper_shapes(written)
+    for polygon in vias.each():
+        box = polygon.bbox()
+        landing = [piece.bbox() for piece in metal1.each() if piece.bbox().contains(box.center())]
+        probe = db.Region(db.Box(box.left - cell.units(RULES["V1.c1"]), box.bottom - cell.units(RULES["V1.c"]),
+                                 box.right + cell.units(RULES["V1.c1"]), box.top + cell.units(RULES["V1.c"])))
+        assert landing and (probe - metal1).is_empty()
+
+
+def test_metal2_line_crosses_the_output_wall(written):
+    metal2, _, _, cell = jumper_shapes(written)
+    wall = cell.metal_at(cell.label("Y"))
+    assert not (wall & metal2).is_empty()
+
+
+def test_one_net_split_column_keeps_p_and_n_poly_apart(written):
+    cell = drawn(written, "gen_jumper")
+    channel_p = cell.channels("p")[1]
+    column = db.Region(db.Box(channel_p.left, 0, channel_p.right, cell.height))
+    pieces = sorted((polygon.bbox() for polygon in cell.region("GatPoly").interacting(column).each()),
+                    key=lambda box: box.bottom)
+    assert len(pieces) == 2
+    assert pieces[1].bottom - pieces[0].top >= cell.units(RULES["Gat.b"])
+
+
+def test_contact_run_joins_the_two_contacts_of_a_split_column(written):
+    cell = drawn(written, "gen_jumper")
+    channel_p = cell.channels("p")[1]
+    run = cell.region("Metal1") & db.Region(db.Box(channel_p.left, 0, channel_p.right, cell.height))
+    contacts = [box for box in cell.gate_contacts() if channel_p.left <= box.center().x <= channel_p.right]
+    assert len(contacts) == 2
+    joined = [polygon for polygon in run.each()
+              if all(polygon.bbox().contains(box.center()) for box in contacts)]
+    assert joined

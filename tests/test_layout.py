@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dehyst.layout.cell import RAILS, Cell, cut, diff, gate, pin
+from dehyst.layout.cell import RAILS, Cell, column, cut, diff, finger, gate, pin
 from dehyst.layout.devices import TOLERANCE, centred, grid_units
 from dehyst.layout.generator import Generator, LayoutError, build, load_cell
 from dehyst.layout.measure import MeasureError, least_gap, read_cell, shapes_on
@@ -672,3 +672,108 @@ def test_row_cut_splits_only_its_row(row, other):
     assert [island.columns for island in placement.islands(row)] == [[1, 2, 3], [5]]
     with pytest.raises(LayoutError, match=f"{other} diffusion columns touch with no gate between"):
         placement.islands(other)
+
+
+# ==============================================================================
+# Metal2 lines, contact runs and one-net split columns
+# ==============================================================================
+
+def two_lines(p_width=0.84, n_width=0.52):
+    """Inputs A and B, each on a Metal2 line over the output wall, at low and mid."""
+    cell = Cell("dh_case", ports=["A", "B", "Y", "VDD", "VSS"])
+    for name, gate_net in (("1", "A"), ("2", "B"), ("3", "A"), ("4", "B")):
+        cell.pmos(f"P{name}", "Y", gate_net, "VDD", w=p_width, l=0.13)
+        cell.nmos(f"N{name}", "Y", gate_net, "VSS", w=n_width, l=0.13)
+    cell.sticks = [
+        pin("A", "low"), diff("VDD", "VSS"), gate("P1", "N1", at="low"), diff("Y", "Y"),
+        gate("P2", "N2", at="mid"), diff("VDD", "VSS"), pin("B", "mid"),
+        cut(), diff("VDD", "VSS"), gate("P3", "N3", at="low"), diff("Y", "Y"),
+        gate("P4", "N4", at="mid"), diff("VDD", "VSS"), pin("Y", "high"),
+    ]
+    cell.wire("A", "low", ["P1", "N1"])
+    cell.wire("B", "mid", ["P2", "N2"])
+    cell.wire("Y", "high")
+    cell.metal2("A", "low")
+    cell.metal2("B", "mid")
+    return cell
+
+
+class Tightened(Rules):
+    """The kit's rules with one value replaced."""
+
+    def __init__(self, name, value):
+        super().__init__()
+        self.values[name] = value
+
+
+def metal2_gap(generator):
+    boxes = [shape for shape in generator.shapes if shape[0] == "Metal2"]
+    (low, mid) = sorted(boxes, key=lambda box: box[2])
+    return mid[2] - low[4]
+
+
+def test_metal2_lines_at_neighbouring_levels_keep_mn_b():
+    generator = Generator(two_lines()).build()
+    assert metal2_gap(generator) >= generator.row.rule("Mn.b")
+
+
+def test_metal2_lines_exactly_mn_b_apart_build_and_one_step_closer_stop():
+    gap = metal2_gap(Generator(two_lines()).build())
+    grid = Rules()["grid"]
+    Generator(two_lines(), rules=Tightened("Mn.b", round(gap * grid, 6))).build()
+    with pytest.raises(LayoutError, match="dh_case: Metal2 of A runs .* um from B"):
+        Generator(two_lines(), rules=Tightened("Mn.b", round((gap + 1) * grid, 6))).build()
+
+
+def test_metal2_line_reaching_one_column_stops():
+    cell = plain_inverter()
+    cell.metal2("A", "mid")
+    cell.sticks = [column for column in cell.sticks if column.pin != ("A", "mid")]
+    cell.wires = []
+    with pytest.raises(LayoutError, match="Metal2 of A at mid reaches fewer than two columns"):
+        Generator(cell).build()
+
+
+def test_metal2_line_at_a_band_edge_stops():
+    cell = plain_inverter()
+    cell.metal2("A", "p_edge")
+    with pytest.raises(LayoutError, match=r"Metal2 of A at 'p_edge', not one of"):
+        Generator(cell).build()
+
+
+def test_two_metal2_lines_of_one_net_at_one_level_stop():
+    cell = two_lines()
+    cell.metal2("A", "low")
+    with pytest.raises(LayoutError, match="two Metal2 lines of A at low"):
+        Generator(cell).build()
+
+
+def test_contact_run_without_a_contact_stops():
+    cell = plain_inverter()
+    cell.sticks = [pin("A", "mid"), diff("VDD", "VSS"),
+                   column(p=finger("P1", reach="low"), n=finger("N1", at="mid")), diff("Y", "Y"),
+                   pin("Y", "low")]
+    with pytest.raises(LayoutError, match="P1 runs its gate contact on to 'low' from None"):
+        Generator(cell).build()
+
+
+def test_contact_run_to_a_band_edge_stops():
+    cell = plain_inverter()
+    cell.sticks = [pin("A", "mid"), diff("VDD", "VSS"),
+                   column(p=finger("P1", at="mid", reach="p_edge"), n=finger("N1")), diff("Y", "Y"),
+                   pin("Y", "low")]
+    with pytest.raises(LayoutError, match="P1 runs its gate contact on to 'p_edge' from 'mid'"):
+        Generator(cell).build()
+
+
+def test_split_column_needs_a_level_for_each_row():
+    with pytest.raises(ValueError, match="split column needs a contact level for each row"):
+        gate("P1", "N1", at="mid", split=True)
+
+
+def test_wire_between_named_devices_takes_the_pin_of_its_level():
+    cell = two_lines()
+    generator = Generator(cell).build()
+    spans = generator.placement.wire_span
+    first, _ = spans[("A", "low", ("P1", "N1"))]
+    assert generator.placed[first].column.pin == ("A", "low")
