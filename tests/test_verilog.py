@@ -236,3 +236,11 @@ def test_committed_delays_are_the_typical_entries(model):
     assert len(lines) == 2 * len(entries)
     for line in lines:
         assert (line["rise"], line["fall"]) == entries[(line["related"], line["when"])]
+
+
+def test_select_delay_is_shorter_with_s_low():
+    text = (ROOT / "lib" / "dehyst_typ_1p20V_25C.lib").read_text()
+    entries = arc_entries(text, "dh_pdly2_1")
+    one_stage, two_stages = entries[("A", "~S")], entries[("A", "S")]
+    for short, long in zip(one_stage, two_stages):
+        assert float(short) < float(long)
