@@ -75,7 +75,7 @@ test:
 # DRC and LVS of the generator's technique cases
 cases:
 	$(PYTHON) -m tests.build_cases build/cases
-	signoff run signoff/cases.toml --only drc,lvs
+	signoff run signoff/cases.toml --only drc,lvs,lef
 
 # each stage prints its wall time
 STAGE = /usr/bin/time -f "stage $(1): %e s"

@@ -118,9 +118,10 @@ the widths of the buffer's stage, and the stack and pair devices are narrower
 than the buffer's, which gives P3 and N3 more weight. In the schematic probe
 of the design review (Table 5) the start widths of 1.12 and 0.74 um gave a
 tied margin of 58.5 mV at tt. The narrower widths were chosen for the layout
-(Section 3.2), and the extracted cell keeps a tied margin above 60 mV at both
-corners. The cost is drive: the N stack has four devices in series, so the
-output is slower than sg13g2_nand2_1's (README, Table 4).
+(Section 3.2). In the sign-off run of the clean-clone CI run of commit
+53a21c5 the extracted cell keeps a tied margin of 79.5 mV at tt and 65.5 mV
+at ss. The cost is drive: the N stack has four devices in series, so the
+output is slower than sg13g2_nand2_1's (README, Table 3).
 
 3.2 Layout
 ----------

@@ -12,10 +12,10 @@ the reason for none, the test or run that covers each, and its state.
 The library is built in numbered steps. Step 1 (rule table, row template,
 generator, dh_stbuf_1 through layout and sign-off, with F3) and step 2
 (characterisation, Liberty, Verilog and the hysteresis testbench of
-dh_stbuf_1, with F1) are built, and so is the first half of step 3 (the
-generator in parts with the kit's drawing techniques, dh_stbuf_1 in 8 sites and
-dh_stdly2_1). The second half of step 3 adds dh_pdly2_1 and dh_stnand2_1 with
-F2, step 4 the hold-fix block and the fast corner, step 5 the injection
+dh_stbuf_1, with F1) are built, and so is step 3 (the generator in parts
+with the kit's drawing techniques, dh_stbuf_1 in 8 sites, dh_stdly2_1, and
+dh_pdly2_1 and dh_stnand2_1 with F2). Step 4 adds the hold-fix block and the
+fast corner, step 5 the injection
 testbench with F4 and the datasheets, step 6 the theory and IPDR studies with
 dh_adjbuf_1, and step 7 the second-release cells.
 
@@ -54,7 +54,8 @@ work started.
      - The selector takes n1 (first Schmitt stage) or n2 (inverter and second
        Schmitt stage), both equal to !A, and the output inverter gives X = A.
      - signoff logic on dh_pdly2_1
-     - open, step 3
+     - covered, step 3 (logic of dh_pdly2_1 passes in the clean-clone CI
+       run of commit 53a21c5)
    * - DR3
      - high
      - X = A at either setting of S, so an S to X arc has no output edge. The
@@ -64,7 +65,8 @@ work started.
        A arcs carry when conditions on S, the hysteresis bench sweeps A at
        each setting, and the block holds S by case analysis.
      - signoff liberty and arcs on dh_pdly2_1
-     - open, step 3
+     - covered, step 3 (liberty and arcs pass in the same run, with the A
+       arcs under !S and S and no arc from S)
    * - DR4
      - high
      - dh_stbuf_4 composed as a Schmitt stage, an inverter and a 4x inverter
@@ -184,9 +186,11 @@ transient with the DC sweep.
      - The hysteresis bench takes its sweeps from the cell description. A cell
        with two or more data inputs is also swept with all of them tied, and
        hw_mv and margin_mv are the least over every sweep.
-     - built in step 2 (tests/test_hysteresis.py, the NAND2 and NOR2
-       sweep lists and the least in either order); measured on a drawn gate
-       in step 3
+     - covered: built in step 2 (tests/test_hysteresis.py, the NAND2 and
+       NOR2 sweep lists and the least in either order), and measured on the
+       drawn dh_stnand2_1 in the clean-clone CI run of commit 53a21c5, whose
+       tied sweep gives the least margin, 79.5 mV at tt and 65.5 mV at ss.
+       The NOR2 waits for dh_stnor2_1 (step 7)
    * - R2-2
      - On a clean checkout ``make check`` writes the datasheets before
        ``signoff run``, but their writer reads the spec/values.csv that only a

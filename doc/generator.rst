@@ -276,10 +276,15 @@ Each technique has a small description in tests/cases/ that the earlier
 generator refused, with a hand-written CDL: a split gate column, a two-finger
 device, a long P finger over a short N finger, stepped Activ, an output whose
 P and N contacts sit in different columns, bridges along both band edges
-beside the rails, and an N row that breaks under a P island that runs on. A
-unit test builds each and checks the technique in the written GDS, and ``make cases`` runs the kit's DRC and LVS on all of them
-through signoff (signoff/cases.toml, drc and lvs only, because they are not
-library cells). The bridge test checks that the generator draws the bridge
+beside the rails, an N row that breaks under a P island that runs on, and an
+input on both sides of the output wall, joined by a Metal2 line to a split
+column on one net whose P contact runs down to the N contact. A unit test
+builds each and checks the technique in the written GDS, and ``make cases``
+runs the kit's DRC, LVS and the LEF check on all of them through signoff
+(signoff/cases.toml, only these checks, because the cases are not library
+cells). The Metal2 line is tested for its via enclosures and end enclosure,
+and two lines are built exactly Mn.b apart and stopped one grid step
+closer. The bridge test checks that the generator draws the bridge
 exactly M1.e from the rail. A gap wire at high over a wide P rail column and
 one at low over a 0.66 um N rail column each take one contact from the
 column, which keeps M1.b plus M1.c1 from the wire. The spacing table is

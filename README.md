@@ -11,12 +11,14 @@ transient that does not pass the stage's upper or lower threshold is filtered.
 ## 1. Cells
 
 Table 1 lists the cells that are drawn. Areas are the lvs figures of the
-sign-off run in the clean-clone CI run of commit 2b6fffc (2026-12-19).
+sign-off run in the clean-clone CI run of commit 53a21c5 (2026-12-19).
 
-| Cell        | Function | Sites | Area (um2) | Kit cell of the same function           |
-|-------------|----------|-------|------------|-----------------------------------------|
-| dh_stbuf_1  | X = A    | 8     | 14.5152    | sg13g2_buf_1, 4 sites, 7.2576           |
-| dh_stdly2_1 | X = A    | 15    | 27.216     | sg13g2_dlygate4sd3_1, 9 sites, 16.3296  |
+| Cell         | Function     | Sites | Area (um2) | What a kit user would place for the same function      | Ratio |
+|--------------|--------------|-------|------------|--------------------------------------------------------|-------|
+| dh_stbuf_1   | X = A        | 8     | 14.5152    | sg13g2_buf_1, 7.2576 um2                               | 2.00  |
+| dh_stdly2_1  | X = A        | 15    | 27.216     | sg13g2_dlygate4sd3_1, 16.3296 um2                      | 1.67  |
+| dh_pdly2_1   | X = A        | 27    | 48.989     | two sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1, 47.1744 um2 | 1.04 |
+| dh_stnand2_1 | Y = !(A & B) | 8     | 14.5152    | sg13g2_nand2_1, 7.2576 um2                             | 2.00  |
 
 Each drawn cell has a LEF abstract, Liberty at the typical (1.20 V, 25 C) and
 slow (1.08 V, 125 C) corners and a Verilog model with specify delays. The
@@ -26,30 +28,54 @@ each cell's devices and how they were sized. The other cells of the library,
 the datasheets, the injection testbench and the hold-fix block are not built
 yet, and each is a row of signoff/pending.
 
+dh_pdly2_1 passes A through one Schmitt stage while its static select S is
+low and through two while S is high. S has no timing arc, so S must be held
+steady while A moves, as its Liberty and Verilog model note. It is the only
+cell that uses Metal2 (three short lines, listed as obstructions in its LEF).
+
 Table 2 gives the hysteresis on the extracted netlists, from the benches
-hyst_dh_stbuf_1 and hyst_dh_stdly2_1 of the same sign-off run. V_LH and V_HL
-are the input levels at which the output passes mid-rail on DC sweeps up and
-down in 1 mV steps, and the margin is the nearer of the two to mid-rail.
+hyst_CELL of the same sign-off run. V_LH and V_HL are the input levels at
+which the output passes mid-rail on DC sweeps up and down in 1 mV steps, and
+the margin is the nearer of the two to mid-rail. A cell with a select is
+swept at each setting, and dh_stnand2_1 with each input alone (the other at
+VDD) and with both tied. Sign-off takes the least width and margin of a cell.
 
-| Cell        | Corner            | V_LH (mV) | V_HL (mV) | Width (mV) | Margin (mV) |
-|-------------|-------------------|-----------|-----------|------------|-------------|
-| dh_stbuf_1  | tt, 1.20 V, 25 C  | 740.5     | 479.5     | 261.0      | 120.5       |
-| dh_stbuf_1  | ss, 1.08 V, 125 C | 665.5     | 437.5     | 228.0      | 102.5       |
-| dh_stdly2_1 | tt, 1.20 V, 25 C  | 828.5     | 406.5     | 422.0      | 193.5       |
-| dh_stdly2_1 | ss, 1.08 V, 125 C | 752.5     | 394.5     | 358.0      | 145.5       |
+| Cell         | Sweep      | Corner            | V_LH (mV) | V_HL (mV) | Width (mV) | Margin (mV) |
+|--------------|------------|-------------------|-----------|-----------|------------|-------------|
+| dh_stbuf_1   | A          | tt, 1.20 V, 25 C  | 740.5     | 479.5     | 261.0      | 120.5       |
+| dh_stbuf_1   | A          | ss, 1.08 V, 125 C | 665.5     | 437.5     | 228.0      | 102.5       |
+| dh_stdly2_1  | A          | tt                | 828.5     | 406.5     | 422.0      | 193.5       |
+| dh_stdly2_1  | A          | ss                | 752.5     | 394.5     | 358.0      | 145.5       |
+| dh_pdly2_1   | A, S = 0   | tt                | 742.5     | 478.5     | 264.0      | 121.5       |
+| dh_pdly2_1   | A, S = 1   | tt                | 742.5     | 478.5     | 264.0      | 121.5       |
+| dh_pdly2_1   | A, S = 0   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
+| dh_pdly2_1   | A, S = 1   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
+| dh_stnand2_1 | A          | tt                | 758.5     | 458.5     | 300.0      | 141.5       |
+| dh_stnand2_1 | B          | tt                | 761.5     | 459.5     | 302.0      | 140.5       |
+| dh_stnand2_1 | A, B tied  | tt                | 816.5     | 520.5     | 296.0      | 79.5        |
+| dh_stnand2_1 | A          | ss                | 681.5     | 420.5     | 261.0      | 119.5       |
+| dh_stnand2_1 | B          | ss                | 680.5     | 420.5     | 260.0      | 119.5       |
+| dh_stnand2_1 | A, B tied  | ss                | 736.5     | 474.5     | 262.0      | 65.5        |
 
-Table 3 compares dh_stdly2_1 with sg13g2_dlygate4sd3_1 at the Verilog grid
-point (input slew 0.0966 ns, load 0.0234 pF, tt). The dehyst figures are from
-the typical Liberty written by the same CI run, and the kit's from its
-typical Liberty.
+Table 3 compares the delays at the Verilog grid point (input slew 0.0966 ns,
+load 0.0234 pF, tt). The dehyst figures are from the typical Liberty written
+by the same CI run, and the kit's from its typical Liberty. For the select
+delay the kit column is the sum of the kit cells' own entries at that point
+(sg13g2_dlygate4sd1_1 216.1 and 229.3 ps, sg13g2_mux2_1 from A0 182.6 and
+204.3 ps), a rough guide only, because each kit cell would drive the next
+one's input rather than the grid load.
 
-| Figure               | dh_stdly2_1 | sg13g2_dlygate4sd3_1 |
-|----------------------|-------------|----------------------|
-| cell_rise (ps)       | 448.5       | 463.6                |
-| cell_fall (ps)       | 483.2       | 480.2                |
-| average delay (ps)   | 465.8       | 471.9                |
-| rise_transition (ps) | 129.0       | 112.6                |
-| fall_transition (ps) | 114.3       | 100.0                |
+| Cell, arc                 | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | Kit cell, same arc (rise, fall, ps)        |
+|---------------------------|----------------|----------------|----------------------|----------------------|--------------------------------------------|
+| dh_stdly2_1, A            | 448.5          | 483.2          | 129.0                | 114.3                | sg13g2_dlygate4sd3_1: 463.6, 480.2          |
+| dh_pdly2_1, A when S = 0  | 302.9          | 356.2          | 116.5                | 115.3                | one delay gate and the mux: 398.7, 433.6    |
+| dh_pdly2_1, A when S = 1  | 426.8          | 484.1          | 115.7                | 112.9                | two delay gates and the mux: 614.8, 662.9   |
+| dh_stnand2_1, A           | 312.4          | 380.8          | 293.7                | 321.6                | sg13g2_nand2_1: 129.5, 165.6                |
+| dh_stnand2_1, B           | 305.8          | 380.1          | 285.7                | 321.8                | sg13g2_nand2_1: 133.5, 165.1                |
+
+dh_stnand2_1 is about 2.4 times slower than the kit's NAND2 and its output
+edges about 2.5 times slower, because its pull-down is a stack of four N
+devices and its devices are narrower (doc/cells.rst, Section 3).
 
 ## 2. Building
 
@@ -74,10 +100,12 @@ transient on dh_stbuf_1 with its DC sweep.
 
 `make cases` builds the generator's technique cases in tests/cases/ (a split
 gate column, two fingers, a long P finger over a short N finger, stepped
-Activ, an output in two columns and band-edge bridges) and runs
-`signoff run signoff/cases.toml --only drc,lvs` on them. Only DRC and LVS are
-run, because the cases test drawing techniques and are not library cells, so
-that run ends in SIGNOFF PARTIAL and fails on any DRC or LVS error.
+Activ, an output in two columns, band-edge bridges, a break in one row only
+and a Metal2 line over a wall) and runs
+`signoff run signoff/cases.toml --only drc,lvs,lef` on them. Only DRC, LVS and
+the LEF check are run, because the cases test drawing techniques and are not
+library cells, so that run ends in SIGNOFF PARTIAL and fails on any error of
+those checks.
 
 ## 3. Layout
 
@@ -95,6 +123,10 @@ The repository keeps each view where the kit keeps its own, as listed below.
 | doc/           | cells, generator design, design review and probe decks       |
 | tests/         | unit tests, own cases, planted faults                        |
 
-Every rule value is read from the kit's rule file by the rule's name, and a
+Every rule value is read from the kit's rule file by the rule's name (or, for a
+rule that only the kit's maximal deck checks, from that deck's message), and a
 cell description holds no coordinate, so a layout follows the kit's rules
-without a typed dimension.
+without a typed dimension. Before a cell is drawn, `make gds` solves its
+devices as switches for every input state and stops when an output differs
+from the cell's function or a selector passes the wrong source
+(doc/generator.rst, Section 3.1).
