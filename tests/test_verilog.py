@@ -12,8 +12,8 @@ import pytest
 
 from dehyst.sim.corners import read_corners
 from dehyst.views.liberty import LOADS, SLEWS, write_library
-from dehyst.views.verilog import (LOAD_PF, SLEW_NS, VerilogError, cell_model, main, module_text,
-                                  read_liberty, write_verilog)
+from dehyst.views.verilog import (CONDITION_OPERATORS, LOAD_PF, SLEW_NS, VerilogError, cell_model,
+                                  expression, main, module_text, read_liberty, write_verilog)
 from tests.conftest import CASES
 
 ROOT = Path(__file__).parents[1]
@@ -59,7 +59,7 @@ def test_each_delay_is_its_table_entry(library, tmp_path):
         arcs = case(cell)["arcs"]
         assert len(lines) == 2 * len(arcs)
         for arc in arcs:
-            condition = arc["when"].replace("!", "~") or None
+            condition = arc["when"].replace("&", "&&") or None
             found = [line for line in lines if line["when"] == condition]
             assert [line["edge"] for line in found] == ["posedge", "negedge"]
             rise = arc["cell_rise"][row][column]
@@ -106,7 +106,7 @@ def test_module_in_the_kits_form(library, tmp_path):
 def test_when_becomes_a_condition(library, tmp_path):
     text = write_verilog(library, "dh_stsel_1", tmp_path / "dh_stsel_1.v").read_text()
     assert "module dh_stsel_1 (X, A, S);" in text
-    assert "        if (~S) (posedge A => (X : A)) = (" in text
+    assert "        if (!S) (posedge A => (X : A)) = (" in text
     assert "        if (S) (negedge A => (X : A)) = (" in text
 
 
@@ -222,7 +222,7 @@ def arc_entries(text, cell):
             loads = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', block).group(1).split(",")]
             rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([\d.,\s e-]+)"', block)[2:]]
             entries.append(f"{rows[slews.index(0.0966)][loads.index(0.0234)]:.3f}")
-        key = (related, condition.group(1).replace("!", "~") if condition else None)
+        key = (related, condition.group(1).replace("&", "&&") if condition else None)
         found[key] = tuple(entries)
     return found
 
@@ -241,6 +241,12 @@ def test_committed_delays_are_the_typical_entries(model):
 def test_select_delay_is_shorter_with_s_low():
     text = (ROOT / "lib" / "dehyst_typ_1p20V_25C.lib").read_text()
     entries = arc_entries(text, "dh_pdly2_1")
-    one_stage, two_stages = entries[("A", "~S")], entries[("A", "S")]
+    one_stage, two_stages = entries[("A", "!S")], entries[("A", "S")]
     for short, long in zip(one_stage, two_stages):
         assert float(short) < float(long)
+
+
+def test_condition_uses_logical_operators():
+    assert expression("A&!B", ["A", "B"], "case", CONDITION_OPERATORS) == "A&&!B"
+    assert expression("A|!B", ["A", "B"], "case", CONDITION_OPERATORS) == "A||!B"
+    assert expression("A&!B", ["A", "B"], "case") == "A&~B"

@@ -28,6 +28,7 @@ GATES = {
 }
 
 VERILOG_OPERATORS = {"!": "~", "&": "&", "*": "&", "|": "|", "+": "|", "^": "^", "(": "(", ")": ")"}
+CONDITION_OPERATORS = {**VERILOG_OPERATORS, "!": "!", "&": "&&", "*": "&&", "|": "||", "+": "||"}
 
 
 class VerilogError(Exception):
@@ -243,7 +244,7 @@ def cell_model(library, cell):
 # Verilog text
 # ==============================================================================
 
-def expression(text, pins, where):
+def expression(text, pins, where, operators=VERILOG_OPERATORS):
     try:
         Function(text, pins)
     except LogicError as error:
@@ -251,7 +252,7 @@ def expression(text, pins, where):
     parts = []
     for match in TOKEN.finditer(text.strip()):
         name, symbol = match.groups()
-        parts.append(name if name else VERILOG_OPERATORS[symbol])
+        parts.append(name if name else operators[symbol])
     return "".join(parts)
 
 
@@ -304,7 +305,7 @@ def module_text(model, source):
     for arc in model.arcs:
         condition = ""
         if arc.when:
-            condition = f"if ({expression(arc.when, model.inputs, f'{model.name} arc when')}) "
+            condition = f"if ({expression(arc.when, model.inputs, f'{model.name} arc when', CONDITION_OPERATORS)}) "
         for edge in ("posedge", "negedge"):
             lines.append(f"        {condition}({edge} {arc.related_pin} => ({arc.pin} : {arc.related_pin})) = "
                          f"({delay(arc.rise)}, {delay(arc.fall)});")
