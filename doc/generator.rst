@@ -144,8 +144,8 @@ break an island.
 Routing intent is given by net and level:
 
 - ``wire(net, level)`` draws a horizontal Metal1 line at the level, from the
-  first to the last column whose contact, strap, gate contact or pin of that
-  net reaches the level. Given a list of devices, it runs only between the
+  first to the last column whose contact, strap, gate contact, contact run or
+  pin of that net reaches the level. Given a list of devices, it runs only between the
   columns where those devices meet the net, so one net can cross a signal
   column along a band edge and a rail column in the gap;
 - ``poly(net, level, devices)`` draws a horizontal poly bar in the gap that
@@ -241,11 +241,14 @@ whole sites, so abutted cells keep every spacing.
 
 A Metal2 line's Via1 sits on a Metal1 landing as tall as its level and as
 wide as Via1 with V1.c1 on both sides. The line is Mn.a tall, which gives
-Via1 its Mn.c above and below, and it runs M2.c1 past its outer vias. Two
-Metal2 lines of different nets keep Mn.b, so lines at neighbouring levels
-need the three-level gap. M2.c1 is checked only by the kit's maximal deck and
-is missing from the rule file, so its value is read from that deck's message
-for the rule. The LEF abstract carries every Metal2 shape as an obstruction.
+Via1 its Mn.c above and below, and it runs M2.c1 past its outer vias, or
+further, evenly on both ends, where Mn.d needs a longer line. Two Metal2
+lines keep Mn.b whatever their nets, unless they overlap, so lines at
+neighbouring levels need the three-level gap, and a net has at most one line
+at a level. M2.c1 is checked only by the kit's maximal deck and is missing
+from the rule file, so its value is read from that deck's message for the
+rule. The LEF abstract carries every Via1 and Metal2 shape as an
+obstruction.
 
 A wire runs from the leftmost to the rightmost of its net's shapes at its
 level. A column between its ends must hold nothing of another net within the

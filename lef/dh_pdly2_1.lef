@@ -110,6 +110,14 @@ MACRO dh_pdly2_1
       RECT 11.495 1.63 11.785 1.89 ;
       RECT 11.56 0.66 11.72 1.63 ;
       RECT 11.56 1.89 11.72 3 ;
+    LAYER Via1 ;
+      RECT 1.3 1.185 1.49 1.375 ;
+      RECT 4.9 2.145 5.09 2.335 ;
+      RECT 6.855 2.145 7.045 2.335 ;
+      RECT 7.26 1.665 7.45 1.855 ;
+      RECT 10.63 1.665 10.82 1.855 ;
+      RECT 11.035 1.185 11.225 1.375 ;
+      RECT 11.545 1.665 11.735 1.855 ;
     LAYER Metal2 ;
       RECT 1.25 1.18 11.275 1.38 ;
       RECT 4.85 2.14 7.095 2.34 ;

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import ast
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -777,3 +778,61 @@ def test_wire_between_named_devices_takes_the_pin_of_its_level():
     spans = generator.placement.wire_span
     first, _ = spans[("A", "low", ("P1", "N1"))]
     assert generator.placed[first].column.pin == ("A", "low")
+
+
+def metal2_lines(generator):
+    return sorted((shape for shape in generator.shapes if shape[0] == "Metal2"), key=lambda box: box[2])
+
+
+def test_metal2_line_keeps_its_length_at_exactly_mn_d_and_grows_just_past_it():
+    grid = Rules()["grid"]
+    line = metal2_lines(Generator(two_lines()).build())[0]
+    length, height = line[3] - line[1], line[4] - line[2]
+    area = round(length * height * grid * grid, 8)
+    same = metal2_lines(Generator(two_lines(), rules=Tightened("Mn.d", area)).build())[0]
+    assert same[3] - same[1] == length
+    longer = metal2_lines(Generator(two_lines(), rules=Tightened("Mn.d", area + grid * grid)).build())[0]
+    assert longer[3] - longer[1] == length + 1
+    assert longer[1] <= line[1] and longer[3] >= line[3]
+
+
+def test_two_metal2_lines_of_one_net_at_one_level_stop_whatever_their_devices():
+    cell = two_lines()
+    cell.metal2("A", "low", ["P1", "N1", "P3", "N3"])
+    with pytest.raises(LayoutError, match="two Metal2 lines of A at low"):
+        Generator(cell).build()
+
+
+def test_wire_reaches_a_contact_run_at_its_level():
+    cell = Cell("dh_case", ports=["A", "Y", "VDD", "VSS"])
+    cell.pmos("P1", "Y", "A", "VDD", w=0.84, l=0.13)
+    cell.nmos("N1", "Y", "A", "VSS", w=0.52, l=0.13)
+    cell.sticks = [pin("A", "mid"), diff("VDD", "VSS"),
+                   column(p=finger("P1", at="high", reach="mid"), n=finger("N1", at="low", reach="mid"), split=True),
+                   diff("Y", "Y"), pin("Y", "low")]
+    cell.wire("A", "mid")
+    cell.wire("Y", "low")
+    generator = Generator(cell).build()
+    assert generator.placement.wire_span[("A", "mid", None)] == (0, 2)
+
+
+def one_net_two_lines():
+    cell = two_lines()
+    cell.ports = ["A", "Y", "VDD", "VSS"]
+    for name in ("2", "4"):
+        cell.devices[f"P{name}"] = dataclasses.replace(cell.devices[f"P{name}"], gate="A")
+        cell.devices[f"N{name}"] = dataclasses.replace(cell.devices[f"N{name}"], gate="A")
+    cell.sticks = [column for column in cell.sticks if column.pin != ("B", "mid")]
+    cell.wires = [("A", "low", ("P1", "N1")), ("Y", "high", None)]
+    cell.jumpers = [("A", "low", None), ("A", "mid", None)]
+    cell.bars = [("A", "mid", ("P1", "N1", "P2", "N2"))]
+    return cell
+
+
+def test_metal2_lines_of_one_net_keep_mn_b_too():
+    generator = Generator(one_net_two_lines()).build()
+    gap = metal2_gap(generator)
+    grid = Rules()["grid"]
+    Generator(one_net_two_lines(), rules=Tightened("Mn.b", round(gap * grid, 6))).build()
+    with pytest.raises(LayoutError, match="dh_case: Metal2 of A runs .* um from A"):
+        Generator(one_net_two_lines(), rules=Tightened("Mn.b", round((gap + 1) * grid, 6))).build()

@@ -7,6 +7,7 @@ import re
 import gdstk
 import pytest
 
+from dehyst.layout.generator import build
 from dehyst.views.lef import LefError, abstract, write
 
 DIRECTIONS = {"A": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
@@ -67,3 +68,21 @@ def test_missing_or_garbled_gds_fails(tmp_path):
 def test_wrong_cell_name_fails(stbuf_gds):
     with pytest.raises(LefError, match="no cell"):
         abstract(stbuf_gds, "dh_none", DIRECTIONS)
+
+
+def test_metal2_and_via1_of_a_cell_are_obstructions(tmp_path):
+    gds = tmp_path / "dh_pdly2_1.gds"
+    build("dh_pdly2_1").write(gds)
+    out = tmp_path / "dh_pdly2_1.lef"
+    write("dh_pdly2_1", gds, out)
+    obstruction = re.search(r"  OBS\n(.*?)  END\n", out.read_text(), re.S).group(1)
+    layers = re.findall(r"LAYER (\w+) ;", obstruction)
+    assert layers == ["Metal1", "Via1", "Metal2"]
+    assert len(re.findall(r"RECT", obstruction.split("LAYER Via1 ;")[1].split("LAYER Metal2 ;")[0])) == 7
+    assert len(re.findall(r"RECT", obstruction.split("LAYER Metal2 ;")[1])) == 3
+
+
+def test_cell_without_metal2_has_only_metal1_obstructions(stbuf_gds, tmp_path):
+    out = tmp_path / "dh_stbuf_1.lef"
+    write("dh_stbuf_1", stbuf_gds, out)
+    assert re.findall(r"LAYER (\w+) ;", out.read_text().split("  OBS\n")[1]) == ["Metal1"]

@@ -104,6 +104,7 @@ class DeviceRules:
         self.metal2_space = rule("Mn.b")
         self.metal2_side = rule("Mn.c")
         self.metal2_end = rule("M2.c1")
+        self.metal2_area = row.rules["Mn.d"] / row.grid ** 2
 
     @property
     def contact_edges(self):

@@ -250,6 +250,7 @@ class Placement:
             else:
                 columns = self.device_columns(net, level, devices, gate_contacts)
                 columns |= {index for index, placed in enumerate(self.placed) if placed.column.pin == (net, level)}
+            columns |= self.runs_to(net, level, devices)
             if len(columns) < 2:
                 self.fail(f"wire of {net} at {level} reaches fewer than two columns")
             self.wire_span[(net, level, devices)] = (min(columns), max(columns))
@@ -274,7 +275,7 @@ class Placement:
         for net, level, devices in self.cell.jumpers:
             if level not in GAP:
                 self.fail(f"Metal2 of {net} at {level!r}, not one of {list(GAP)}")
-            if (net, level, devices) in self.jumper_span:
+            if any(key[:2] == (net, level) for key in self.jumper_span):
                 self.fail(f"two Metal2 lines of {net} at {level}")
             anchors = self.jumper_anchors(net, level, devices, gate_contacts)
             if len(anchors) < 2:
@@ -288,6 +289,11 @@ class Placement:
             columns |= {index for index, _, gate, at in gate_contacts if gate == net and at == level}
         else:
             columns = self.device_columns(net, level, devices, gate_contacts)
+        return sorted(columns | self.runs_to(net, level, devices))
+
+    def runs_to(self, net, level, devices):
+        """Columns whose gate contact of the net runs on to the level."""
+        columns = set()
         for index in range(len(self.placed)):
             for row in ROWS:
                 item = self.item(index, row)
@@ -295,7 +301,7 @@ class Placement:
                     continue
                 if self.gate_net(index, row) == net and (devices is None or item.name in devices):
                     columns.add(index)
-        return sorted(columns)
+        return columns
     def device_columns(self, net, level, devices, gate_contacts):
         """Columns where the named devices meet the net at a level."""
         columns = set()

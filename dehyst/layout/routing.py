@@ -2,6 +2,8 @@
 # routing.py   Metal1 wires, poly bars, pin landings and connectivity
 # ------------------------------------------------------------------------------
 
+import math
+
 from dehyst.layout.cell import RAILS
 from dehyst.layout.devices import apart, centred
 from dehyst.layout.placement import REACH, ROWS
@@ -164,27 +166,31 @@ class Routing:
         return boxes
 
     def jumpers(self):
-        """Metal2 lines, each past its outer vias by the end enclosure."""
+        """Metal2 lines, each past its outer vias by the end enclosure and long enough for Mn.d."""
         placement, sizes = self.placement, self.sizes
         boxes = []
         height = max(sizes.metal2_width, sizes.via + 2 * sizes.metal2_side)
+        least = math.ceil(sizes.metal2_area / height - 1e-9)
         left, right = centred(sizes.via)
         for (net, level, _), anchors in sorted(placement.jumper_span.items(), key=str):
             y0, y1 = placement.levels[level]
             low = (y0 + y1) // 2 - height // 2
             x0 = placement.placed[anchors[0]].x + left - sizes.metal2_end
             x1 = placement.placed[anchors[-1]].x + right + sizes.metal2_end
+            short = max(least - (x1 - x0), 0)
+            x0, x1 = x0 - short // 2, x1 + short - short // 2
             boxes.append(("Metal2", x0, low, x1, low + height, net))
         return boxes
 
     def check_jumpers(self):
+        """Metal2 lines keep Mn.b from each other, whatever their nets, unless they overlap."""
         boxes = self.jumpers()
         for position, first in enumerate(boxes):
             for second in boxes[position + 1:]:
-                if first[5] == second[5]:
-                    continue
                 across = max(second[1] - first[3], first[1] - second[3])
                 gap = max(second[2] - first[4], first[2] - second[4])
+                if first[5] == second[5] and across < 0 and gap < 0:
+                    continue
                 if not apart(across, gap, self.sizes.metal2_space):
                     self.fail(f"Metal2 of {first[5]} runs {self.row.um(max(across, gap))} um from {second[5]}")
         return boxes

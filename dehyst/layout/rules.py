@@ -50,6 +50,7 @@ RULES = {
     "Mn.a":   "Metal2 width",
     "Mn.b":   "Metal2 space",
     "Mn.c":   "Metal2 enclosure of Via1",
+    "Mn.d":   "Metal2 area",
     "M2.c1":  "Metal2 end enclosure of Via1",
     "Gat.e":  "GatPoly area",
     "Cnt.g1": "pSD space to Cont on n+ Activ",

@@ -80,6 +80,7 @@ def abstract(gds, name, directions):
         taken += shapes
     obstruction = metal - taken
     upper = region("Metal2").merged()
+    cuts = region("Via1").merged()
 
     width = boundary.width() * dbu
     height = boundary.height() * dbu
@@ -107,7 +108,7 @@ def abstract(gds, name, directions):
         lines += ["    END", f"  END {net}"]
     if not obstruction.is_empty() or not upper.is_empty():
         lines.append("  OBS")
-        for layer, shapes in (("Metal1", obstruction), ("Metal2", upper)):
+        for layer, shapes in (("Metal1", obstruction), ("Via1", cuts), ("Metal2", upper)):
             if shapes.is_empty():
                 continue
             lines.append(f"    LAYER {layer} ;")
