@@ -116,7 +116,7 @@ together and fight P3, which raises V_HL towards mid-rail, while either input
 alone leaves one P device of each pair against P3. The feedback devices keep
 the widths of the buffer's stage, and the stack and pair devices are narrower
 than the buffer's, which gives P3 and N3 more weight. In the schematic probe
-of the design review (Table 5) the start widths of 1.12 and 0.74 um gave a
+of the design review (Table 6) the start widths of 1.12 and 0.74 um gave a
 tied margin of 58.5 mV at tt. The narrower widths were chosen for the layout
 (Section 3.2). In the sign-off run of the clean-clone CI run of commit
 53a21c5 the extracted cell keeps a tied margin of 79.5 mV at tt and 65.5 mV

@@ -154,7 +154,7 @@ work started.
 =============================
 
 A second review of the plan filed the cases R2-1 and R2-2 of Table 2. R2-1 was
-checked with the schematic probes of Section 6, and R2-2 by reading the build
+checked with the schematic probes of Section 7, and R2-2 by reading the build
 order against the text of ``signoff help spec``. The third case, ramp-check,
 came from a scratch probe of the cross-check that compares a triangular
 transient with the DC sweep.
@@ -433,10 +433,85 @@ probed seven of them with small layouts in the kit's DRC deck.
      - open, step 8
 
 
-6. Probe results
+6. Review of the changes for dh_pdly2_1 and dh_stnand2_1
+========================================================
+
+dh_pdly2_1 needed three new drawing techniques: Metal2 lines with Via1
+landings, gate contacts run on to a second level, and split columns on one
+net (doc/generator.rst, Sections 3 and 5). The plan had kept Metal2 free for
+the router. A switch-level check of each library description was added, and
+F2 swaps S and A throughout the description. One fresh review, given only
+the library specification and the changed generator and cell documents,
+filed the five findings of Table 5. It ran kit DRC (maximal deck included)
+on both cells, ngspice probes on the extracted dh_pdly2_1 and dh_stdly2_1,
+and a routed probe of seven dh_pdly2_1 instances at every offset of the
+Metal2 track grid, in which all 21 pins were reached with no violation.
+
+.. list-table:: Table 5. Findings R8-1 to R8-5.
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - R8-1
+     - medium
+     - The hysteresis bench sweeps only the cell's input, and the first
+       Schmitt stage's output switches rail to rail, so a later stage's
+       thresholds never show. On the extracted dh_pdly2_1 at tt the bench read
+       742.5 and 478.5 mV with P7 and N7 in place, removed, or on the wrong
+       rails, and dh_stdly2_1 read 828.5 and 406.5 mV with and without its
+       second stage's feedback devices. A fault in both the description and
+       the CDL of a later stage passes every check. Forcing m from a source
+       gave 603.5 mV on both edges with P7 and N7 removed.
+     - None yet. A sweep that forces each later stage's input (the netlist
+       of ``signoff extract`` names m and n1) would catch it, and the
+       injection bench hits every internal node.
+     - a stage sweep in the hysteresis bench, or the injection bench
+     - open, on signoff/pending
+   * - R8-2
+     - low
+     - The rule table had no Metal2 area rule. A line with two vias breaks
+       Mn.d (0.144 um2) when its vias are less than 0.43 um apart. No
+       description built such a line.
+     - Mn.d is read into the table, and a short line grows evenly on both
+       ends until it holds the area.
+     - tests/test_layout.py (a line at exactly Mn.d keeps its length and
+       grows by one grid step just past it)
+     - covered, step 3
+   * - R8-3
+     - low
+     - ``wire(net, level)`` did not count a gate contact's run to its level,
+       although the Metal2 line and the connectivity check did.
+     - Wires count contact runs at their level.
+     - tests/test_layout.py (a wire reaching a split column's runs)
+     - covered, step 3
+   * - R8-4
+     - low
+     - Two Metal2 lines of one net were not checked against each other, and
+       the check for two lines at one level keyed on the device list as well.
+     - Every pair of lines that do not overlap keeps Mn.b, whatever their
+       nets, and a net has at most one line at a level.
+     - tests/test_layout.py (one net's lines exactly Mn.b apart build and one
+       grid step closer stop; a second line at one level stops)
+     - covered, step 3
+   * - R8-5
+     - low
+     - The LEF abstract listed Metal2 but not Via1, so a router's Via1 kept
+       V1.b from the cell's only through the Metal2 spacing, with nothing to
+       spare.
+     - The LEF abstract lists Via1 too, as the kit's sg13g2_sdfbbp_1 does.
+     - tests/test_lef.py, and the lef check of signoff
+     - covered, step 3
+
+
+7. Probe results
 ================
 
-Table 5 gives the thresholds from doc/probes/stnand2_tied.sp and
+Table 6 gives the thresholds from doc/probes/stnand2_tied.sp and
 doc/probes/stnor2_tied.sp, run on 2026-12-19 with ngspice 45 on schematic
 netlists at tt (1.20 V, 25 C). Each input state was swept up and down in DC
 steps of 1 mV, and a threshold is the swept input voltage at the output's
@@ -447,7 +522,7 @@ of 0.42/0.13 um and P1 = P2 = 1.12/0.13 um. The NOR2 has P devices of
 at its non-controlling level (VDD for the NAND2, VSS for the NOR2). The ss
 corner was not probed.
 
-.. table:: Table 5. Schematic thresholds at tt, one input and both inputs swept.
+.. table:: Table 6. Schematic thresholds at tt, one input and both inputs swept.
 
    ======  ==========  =====  =========  =========  ==========  ===========
    Gate    Feedback    Swept  V_LH (mV)  V_HL (mV)  Width (mV)  Margin (mV)
