@@ -55,6 +55,64 @@ def test_select_is_swept_at_each_setting():
     assert found == [Sweep("Y", ("A",), {"S": 0}), Sweep("Y", ("A",), {"S": 1})]
 
 
+def test_later_stage_is_swept_from_its_input():
+    found = hysteresis.sweeps(load_cell("dh_pdly2_1"))
+    assert found[-1] == Sweep("X", ("m",), {"A": 0, "S": 1}, "m")
+    assert found[-1].internal and not found[0].internal
+
+
+def test_stage_sweep_starts_from_its_own_function():
+    cell = load_cell("dh_stdly2_1")
+    (stage,) = [sweep for sweep in hysteresis.sweeps(cell) if sweep.internal]
+    assert hysteresis.expected(cell, stage, 0) == 1
+    assert hysteresis.expected(cell, stage, 1) == 0
+
+
+def test_stage_on_a_port_stops():
+    cell = Described("A", ["A"])
+    cell.stages = [("A", "Y", "A", {"A": 0})]
+    with pytest.raises(HysteresisError, match="stage input A is a port"):
+        hysteresis.sweeps(cell)
+
+
+def test_stage_that_holds_too_few_inputs_stops():
+    cell = Described("A", ["A", "S"], settings=["S"])
+    cell.stages = [("m", "Y", "m", {"S": 1})]
+    with pytest.raises(HysteresisError, match=r"stage m must hold every input, not \['S'\]"):
+        hysteresis.sweeps(cell)
+
+
+def test_stage_of_an_unknown_output_stops():
+    cell = Described("A", ["A"])
+    cell.stages = [("m", "Z", "m", {"A": 0})]
+    with pytest.raises(HysteresisError, match="stage output Z is not an output"):
+        hysteresis.sweeps(cell)
+
+
+def test_opened_netlist_makes_the_internal_net_a_port(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt dh_case A Y VDD VSS\nX0 m A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    path = hysteresis.opened(netlist, "dh_case", "m", tmp_path)
+    assert subckt_ports(path, "dh_case") == ["A", "Y", "VDD", "VSS", "m"]
+    assert netlist.read_text().startswith(".subckt dh_case A Y VDD VSS\n")
+
+
+@pytest.mark.parametrize("net", ["q", "A"])
+def test_opening_a_net_that_is_not_internal_stops(tmp_path, net):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt dh_case A Y VDD VSS\nX0 m A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n"
+                       "X1 q q VDD VDD sg13_lv_pmos w=1u l=0.13u\n")
+    with pytest.raises(HysteresisError, match=f"net {net} is not an internal net"):
+        hysteresis.opened(netlist, "dh_case", net, tmp_path)
+
+
+def test_opening_a_missing_cell_stops(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt other A Y VDD VSS\n.ends\n")
+    with pytest.raises(HysteresisError, match="has no .subckt dh_case"):
+        hysteresis.opened(netlist, "dh_case", "m", tmp_path)
+
+
 def test_tied_inputs_that_do_not_move_the_output_stop():
     with pytest.raises(HysteresisError, match="tying A, B does not move Y"):
         hysteresis.sweeps(Described("A^B", ["A", "B"]))
@@ -161,6 +219,16 @@ def test_summary_takes_the_least_in_either_order(results):
 
 SHORT_PATH = Thresholds(Sweep("X", ("A",), {"S": 0}), 0.7405, 0.4795, VDD)
 LONG_PATH = Thresholds(Sweep("X", ("A",), {"S": 1}), 0.7000, 0.4500, VDD)
+
+
+LATER_STAGE = Thresholds(Sweep("X", ("m",), {"A": 0, "S": 1}, "m"), 0.7300, 0.4900, VDD)
+
+
+@pytest.mark.parametrize("results", [[SHORT_PATH, LATER_STAGE], [LATER_STAGE, SHORT_PATH]])
+def test_summary_takes_the_least_over_a_later_stage_in_either_order(results):
+    figures = hysteresis.summary(results)
+    assert figures["hw_mv"] == pytest.approx(240.0)
+    assert figures["margin_mv"] == pytest.approx(110.0)
 
 
 @pytest.mark.parametrize("results", [[SHORT_PATH, LONG_PATH], [LONG_PATH, SHORT_PATH]])

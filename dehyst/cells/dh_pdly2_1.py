@@ -8,6 +8,7 @@ cell = Cell("dh_pdly2_1", ports=["A", "S", "X", "VDD", "VSS"])
 cell.functions = {"X": "A"}
 cell.settings = ["S"]
 cell.select("sel", "S", low="n1", high="n2")
+cell.stage("m", output="X", function="m", held={"A": 0, "S": 1})
 
 # ==============================================================================
 # Devices

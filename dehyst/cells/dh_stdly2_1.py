@@ -6,6 +6,7 @@ from dehyst.layout.cell import Cell, column, contact, cut, diff, finger, gate, p
 
 cell = Cell("dh_stdly2_1", ports=["A", "X", "VDD", "VSS"])
 cell.functions = {"X": "A"}
+cell.stage("n1", output="X", function="!n1", held={"A": 0})
 
 # ==============================================================================
 # Devices

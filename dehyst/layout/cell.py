@@ -129,6 +129,7 @@ class Cell:
     settings: list = field(default_factory=list)
     selects: list = field(default_factory=list)
     jumpers: list = field(default_factory=list)
+    stages: list = field(default_factory=list)
 
     def pmos(self, name, drain, gate, source, w, l, ng=1):
         self.devices[name] = Device(name, "pmos", drain, gate, source, w, l, ng)
@@ -146,6 +147,10 @@ class Cell:
     def metal2(self, net, level, devices=None):
         """Metal2 at a gap level over everything, with Via1 where the net meets the level."""
         self.jumpers.append((net, level, None if devices is None else tuple(devices)))
+
+    def stage(self, net, output, function, held):
+        """Input of a later Schmitt stage, swept from a source with the pins held."""
+        self.stages.append((net, output, function, dict(held)))
 
     def select(self, net, by, low, high):
         """Pass-gate selector: net passes low while by is 0 and high while by is 1."""

@@ -27,11 +27,17 @@ class Sweep:
     output: str
     driven: tuple
     held: dict = field(default_factory=dict)
+    function: str = ""
 
     @property
     def name(self):
         held = " ".join(f"{pin}={value}" for pin, value in sorted(self.held.items()))
         return f"{'+'.join(self.driven)} to {self.output}" + (f" ({held})" if held else "")
+
+    @property
+    def internal(self):
+        """A later stage's input, forced from a source in the bench's own copy of the netlist."""
+        return bool(self.function)
 
 
 @dataclass(frozen=True)
@@ -74,10 +80,21 @@ def sweeps(cell):
                 found.append(Sweep(output, tuple(cell.data_inputs), setting))
     if not found:
         raise HysteresisError(f"{cell.name}: no input moves an output")
+    for net, output, function, held in cell.stages:
+        if net in cell.ports:
+            raise HysteresisError(f"{cell.name}: stage input {net} is a port")
+        if output not in cell.functions:
+            raise HysteresisError(f"{cell.name}: stage output {output} is not an output")
+        unknown = set(held) - set(cell.inputs)
+        if unknown or set(held) != set(cell.inputs):
+            raise HysteresisError(f"{cell.name}: stage {net} must hold every input, not {sorted(held)}")
+        found.append(Sweep(output, (net,), held, function))
     return found
 
 
 def expected(cell, sweep, level):
+    if sweep.internal:
+        return Function(sweep.function, list(sweep.driven))({sweep.driven[0]: level})
     pins = cell.data_inputs + list(cell.settings)
     values = dict(sweep.held)
     values.update({pin: level for pin in sweep.driven})
@@ -118,6 +135,29 @@ def crossing(inputs, outputs, vdd, *, rising, start_level, label):
 # ==============================================================================
 # Deck
 # ==============================================================================
+
+def opened(netlist, cell, net, folder):
+    """Copy of the netlist in which an internal net of the cell is one more port."""
+    lines = Path(netlist).read_text().splitlines()
+    inside, header, used = False, None, False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, header = True, index
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            break
+        if inside and net in words[1:]:
+            used = True
+    if header is None:
+        raise HysteresisError(f"{cell}: netlist {netlist} has no .subckt {cell}")
+    if not used or net in lines[header].split()[2:]:
+        raise HysteresisError(f"{cell}: net {net} is not an internal net of {netlist}")
+    lines[header] += f" {net}"
+    path = Path(folder) / f"{cell}_{net}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
 
 def instance_nodes(cell, sweep, ports):
     nodes = []
@@ -161,6 +201,9 @@ def deck(cell, sweep, ports, netlist, header, vdd):
 
 def measure(cell, sweep, netlist, header, corner, folder):
     label = f"{cell.name} at {corner.name}, {sweep.name}"
+    if sweep.internal:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        netlist = opened(netlist, cell.name, sweep.driven[0], folder)
     ports = subckt_ports(netlist, cell.name)
     run(deck(cell, sweep, ports, Path(netlist).resolve(), Path(header).resolve(), corner.vdd),
         folder, cell=cell.name, corner=corner.name, bench="hysteresis")
