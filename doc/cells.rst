@@ -59,7 +59,10 @@ length (0.25 um) balances the fall against the rise, and its N width
 (0.39 um) sets the rise. The second stage drives X through two-device stacks,
 so each stack device has two fingers at the band's full width. Its feedback
 devices stay at the 0.30 um that one contact needs, because a wider feedback
-gate only loads X.
+gate only loads X. The second stage's own hysteresis is therefore small
+against the first stage's: swept from n1, it reads a width of 128.0 mV and a
+margin of 44.5 mV at tt, and 118.0 mV and 39.5 mV at ss, which sets the
+cell's least margin.
 
 The sizes were found on the schematic with scratch decks at tt, which are not
 kept. A scan of about 1,100 sizings gave the sensitivities below, and the

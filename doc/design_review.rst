@@ -467,11 +467,14 @@ Metal2 track grid, in which all 21 pins were reached with no violation.
        second stage's feedback devices. A fault in both the description and
        the CDL of a later stage passes every check. Forcing m from a source
        gave 603.5 mV on both edges with P7 and N7 removed.
-     - None yet. A sweep that forces each later stage's input (the netlist
-       of ``signoff extract`` names m and n1) would catch it, and the
-       injection bench hits every internal node.
-     - a stage sweep in the hysteresis bench, or the injection bench
-     - open, on signoff/pending
+     - The hysteresis bench also forces the input of each later Schmitt
+       stage (a net that the description names and that ``signoff extract``
+       keeps by its CDL name) in its own copy of the netlist, and takes the
+       least over every sweep. With N7 removed the sweep of m reads a margin
+       of -2.5 mV at tt and 1.5 mV at ss.
+     - fault R8-1 (tests/faults/r8_1_no_n7.patch, must fail
+       spec:margin_dh_pdly2_1) and tests/test_hysteresis.py
+     - covered, step 3
    * - R8-2
      - low
      - The rule table had no Metal2 area rule. A line with two vias breaks

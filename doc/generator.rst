@@ -161,7 +161,10 @@ each band, beside the rails) and ``low``, ``mid`` and ``high`` in the gap.
 A library cell also gives ``functions`` (its outputs as Liberty functions),
 ``settings`` (static select pins) and, for a pass-gate selector,
 ``select(net, by, low, high)``: the selector's output ``net`` passes ``low``
-while ``by`` is 0 and ``high`` while it is 1.
+while ``by`` is 0 and ``high`` while it is 1. ``stage(net, output, function,
+held)`` names the input of a later Schmitt stage, which the hysteresis
+testbench forces from a source with every input held, and the output's
+function of that net.
 
 
 3.1 Switch-level check

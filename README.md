@@ -38,18 +38,26 @@ hyst_CELL of the same sign-off run. V_LH and V_HL are the input levels at
 which the output passes mid-rail on DC sweeps up and down in 1 mV steps, and
 the margin is the nearer of the two to mid-rail. A cell with a select is
 swept at each setting, and dh_stnand2_1 with each input alone (the other at
-VDD) and with both tied. Sign-off takes the least width and margin of a cell.
+VDD) and with both tied. The input of each later Schmitt stage (n1 of
+dh_stdly2_1, m of dh_pdly2_1) is also forced from a source and swept, because
+the first stage's output switches rail to rail and hides the later stage's
+thresholds. Sign-off takes the least width and margin of a cell over all its
+sweeps.
 
 | Cell         | Sweep      | Corner            | V_LH (mV) | V_HL (mV) | Width (mV) | Margin (mV) |
 |--------------|------------|-------------------|-----------|-----------|------------|-------------|
 | dh_stbuf_1   | A          | tt, 1.20 V, 25 C  | 740.5     | 479.5     | 261.0      | 120.5       |
 | dh_stbuf_1   | A          | ss, 1.08 V, 125 C | 665.5     | 437.5     | 228.0      | 102.5       |
 | dh_stdly2_1  | A          | tt                | 828.5     | 406.5     | 422.0      | 193.5       |
+| dh_stdly2_1  | n1 forced  | tt                | 683.5     | 555.5     | 128.0      | 44.5        |
 | dh_stdly2_1  | A          | ss                | 752.5     | 394.5     | 358.0      | 145.5       |
+| dh_stdly2_1  | n1 forced  | ss                | 618.5     | 500.5     | 118.0      | 39.5        |
 | dh_pdly2_1   | A, S = 0   | tt                | 742.5     | 478.5     | 264.0      | 121.5       |
 | dh_pdly2_1   | A, S = 1   | tt                | 742.5     | 478.5     | 264.0      | 121.5       |
+| dh_pdly2_1   | m forced, S = 1 | tt           | 742.5     | 478.5     | 264.0      | 121.5       |
 | dh_pdly2_1   | A, S = 0   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
 | dh_pdly2_1   | A, S = 1   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
+| dh_pdly2_1   | m forced, S = 1 | ss           | 666.5     | 437.5     | 229.0      | 102.5       |
 | dh_stnand2_1 | A          | tt                | 758.5     | 458.5     | 300.0      | 141.5       |
 | dh_stnand2_1 | B          | tt                | 761.5     | 459.5     | 302.0      | 140.5       |
 | dh_stnand2_1 | A, B tied  | tt                | 816.5     | 520.5     | 296.0      | 79.5        |
