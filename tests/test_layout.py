@@ -493,12 +493,15 @@ def test_device_size_off_the_grid_stops():
 # ==============================================================================
 
 def numeric_literals(source):
-    """Numbers in a description other than device W, L and ng, with line numbers."""
+    """Numbers in a description other than device W, L and ng and held logic levels, with line numbers."""
     tree = ast.parse(source)
     allowed = set()
     for node in ast.walk(tree):
         if isinstance(node, ast.keyword) and node.arg in SIZE_KEYWORDS:
             allowed.add(id(node.value))
+        if isinstance(node, ast.keyword) and node.arg == "held" and isinstance(node.value, ast.Dict):
+            allowed |= {id(value) for value in node.value.values
+                        if isinstance(value, ast.Constant) and value.value in (0, 1)}
     found = []
     for node in ast.walk(tree):
         if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) \
@@ -512,6 +515,11 @@ def test_descriptions_hold_no_coordinates():
     assert len(descriptions) >= 7
     for path in descriptions:
         assert numeric_literals(path.read_text()) == [], path.name
+
+
+def test_scan_allows_held_logic_levels_only():
+    assert numeric_literals('cell.stage("m", output="X", function="m", held={"A": 0, "S": 1})') == []
+    assert numeric_literals('cell.stage("m", output="X", function="m", held={"A": 0.48})') == [(1, 0.48)]
 
 
 def test_scan_allows_finger_counts():
