@@ -242,8 +242,9 @@ whole sites, so abutted cells keep every spacing.
 5. Routing
 ==========
 
-A Metal2 line's Via1 sits on a Metal1 landing as tall as its level and as
-wide as Via1 with V1.c1 on both sides. The line is Mn.a tall, which gives
+A Metal2 line's Via1 sits on a Metal1 landing as wide as Via1 with V1.c on
+both sides and as tall as Via1 with V1.c1 above and below, so the landing
+adds little to its column's width. The line is Mn.a tall, which gives
 Via1 its Mn.c above and below, and it runs M2.c1 past its outer vias, or
 further, evenly on both ends, where Mn.d needs a longer line. Two Metal2
 lines keep Mn.b whatever their nets, unless they overlap, so lines at

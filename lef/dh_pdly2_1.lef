@@ -7,7 +7,7 @@ MACRO dh_pdly2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dh_pdly2_1 0 0 ;
-  SIZE 12.96 BY 3.78 ;
+  SIZE 12.48 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -23,7 +23,7 @@ MACRO dh_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.9 1.15 12.655 1.41 ;
+        RECT 11.82 1.15 12.175 1.41 ;
     END
   END S
   PIN X
@@ -31,8 +31,8 @@ MACRO dh_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.785 0.71 8.945 3 ;
-        RECT 8.945 2.11 9.295 2.37 ;
+        RECT 8.705 0.71 8.865 3 ;
+        RECT 8.865 2.11 9.295 2.37 ;
     END
   END X
   PIN VDD
@@ -41,14 +41,14 @@ MACRO dh_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 12.96 4 ;
+        RECT 0 3.56 12.48 4 ;
         RECT 0.18 2.68 0.34 3.56 ;
         RECT 2.76 0.76 2.92 3.56 ;
         RECT 3.81 2.68 3.97 3.56 ;
         RECT 6.36 0.76 6.52 3.56 ;
-        RECT 8.19 2.74 8.35 3.56 ;
+        RECT 8.11 2.74 8.27 3.56 ;
         RECT 9.73 2.74 9.89 3.56 ;
-        RECT 12.4 2.74 12.56 3.56 ;
+        RECT 12.075 2.74 12.235 3.56 ;
     END
   END VDD
   PIN VSS
@@ -57,14 +57,14 @@ MACRO dh_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 12.96 0.22 ;
+        RECT 0 -0.22 12.48 0.22 ;
         RECT 0.18 0.22 0.34 0.76 ;
         RECT 2.42 0.22 2.58 2.86 ;
         RECT 3.81 0.22 3.97 0.76 ;
         RECT 6.02 0.22 6.18 2.86 ;
-        RECT 8.19 0.22 8.35 0.97 ;
+        RECT 8.11 0.22 8.27 0.97 ;
         RECT 9.73 0.22 9.89 0.97 ;
-        RECT 12.4 0.22 12.56 0.92 ;
+        RECT 12.075 0.22 12.235 0.92 ;
     END
   END VSS
   OBS
@@ -73,9 +73,9 @@ MACRO dh_pdly2_1
       RECT 0.69 0.6 0.85 0.76 ;
       RECT 0.69 2.68 0.85 3.18 ;
       RECT 0.69 3.18 1.825 3.34 ;
-      RECT 1.25 1.15 1.54 1.41 ;
-      RECT 1.315 0.78 1.475 1.15 ;
-      RECT 1.315 1.41 1.475 3 ;
+      RECT 1.29 1.135 1.5 1.425 ;
+      RECT 1.315 0.78 1.475 1.135 ;
+      RECT 1.315 1.425 1.475 3 ;
       RECT 1.475 2.11 2.24 2.37 ;
       RECT 1.825 2.6 1.985 3.34 ;
       RECT 2.08 0.44 2.24 1.02 ;
@@ -85,43 +85,44 @@ MACRO dh_pdly2_1
       RECT 4.32 0.6 4.48 0.76 ;
       RECT 4.32 2.68 4.48 3.18 ;
       RECT 4.32 3.18 5.425 3.34 ;
-      RECT 4.85 2.11 5.84 2.37 ;
-      RECT 4.915 0.78 5.075 2.11 ;
-      RECT 4.915 2.37 5.075 3 ;
+      RECT 4.89 2.095 5.1 2.385 ;
+      RECT 4.915 0.78 5.075 2.095 ;
+      RECT 4.915 2.385 5.075 3 ;
+      RECT 5.1 2.11 5.84 2.37 ;
       RECT 5.425 2.6 5.585 3.34 ;
       RECT 5.68 0.44 5.84 1.02 ;
-      RECT 6.805 2.11 7.095 2.37 ;
-      RECT 6.87 0.66 7.03 2.11 ;
-      RECT 6.87 2.37 7.03 3 ;
-      RECT 7.21 1.63 7.5 1.89 ;
-      RECT 7.275 1.89 7.435 2.37 ;
-      RECT 7.68 0.66 7.84 2.11 ;
-      RECT 7.68 2.11 7.84 3 ;
-      RECT 7.84 2.11 8.445 2.37 ;
-      RECT 8.445 1.15 8.605 2.37 ;
+      RECT 6.845 2.095 7.055 2.385 ;
+      RECT 6.87 0.66 7.03 2.095 ;
+      RECT 6.87 2.385 7.03 3 ;
+      RECT 7.21 1.615 7.42 1.905 ;
+      RECT 7.235 1.905 7.395 2.37 ;
+      RECT 7.6 0.66 7.76 2.11 ;
+      RECT 7.6 2.11 7.76 3 ;
+      RECT 7.76 2.11 8.365 2.37 ;
+      RECT 8.365 1.15 8.525 2.37 ;
       RECT 9.475 1.15 9.635 2.11 ;
       RECT 9.475 2.11 10.24 2.37 ;
       RECT 10.24 0.66 10.4 3 ;
-      RECT 10.58 1.63 10.87 1.89 ;
-      RECT 10.645 1.15 10.805 1.63 ;
-      RECT 10.985 1.15 11.275 1.41 ;
-      RECT 11.05 0.66 11.21 1.15 ;
-      RECT 11.05 1.41 11.21 3 ;
-      RECT 11.495 1.63 11.785 1.89 ;
-      RECT 11.56 0.66 11.72 1.63 ;
-      RECT 11.56 1.89 11.72 3 ;
+      RECT 10.58 1.615 10.79 1.905 ;
+      RECT 10.605 1.15 10.765 1.615 ;
+      RECT 10.945 1.135 11.155 1.425 ;
+      RECT 10.97 0.66 11.13 1.135 ;
+      RECT 10.97 1.425 11.13 3 ;
+      RECT 11.455 1.615 11.665 1.905 ;
+      RECT 11.48 0.66 11.64 1.615 ;
+      RECT 11.48 1.905 11.64 3 ;
     LAYER Via1 ;
       RECT 1.3 1.185 1.49 1.375 ;
       RECT 4.9 2.145 5.09 2.335 ;
       RECT 6.855 2.145 7.045 2.335 ;
-      RECT 7.26 1.665 7.45 1.855 ;
-      RECT 10.63 1.665 10.82 1.855 ;
-      RECT 11.035 1.185 11.225 1.375 ;
-      RECT 11.545 1.665 11.735 1.855 ;
+      RECT 7.22 1.665 7.41 1.855 ;
+      RECT 10.59 1.665 10.78 1.855 ;
+      RECT 10.955 1.185 11.145 1.375 ;
+      RECT 11.465 1.665 11.655 1.855 ;
     LAYER Metal2 ;
-      RECT 1.25 1.18 11.275 1.38 ;
+      RECT 1.25 1.18 11.195 1.38 ;
       RECT 4.85 2.14 7.095 2.34 ;
-      RECT 7.21 1.66 11.785 1.86 ;
+      RECT 7.17 1.66 11.705 1.86 ;
   END
 END dh_pdly2_1
 

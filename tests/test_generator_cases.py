@@ -370,13 +370,13 @@ def test_metal2_line_lands_on_a_via_at_each_end(written):
     assert boxes[0].bottom - line.bottom >= cell.units(RULES["Mn.c"])
 
 
-def test_via_landing_keeps_v1_c1_along_x_and_v1_c_along_y(written):
+def test_via_landing_keeps_v1_c_along_x_and_v1_c1_along_y(written):
     _, vias, metal1, cell = jumper_shapes(written)
     for polygon in vias.each():
         box = polygon.bbox()
         landing = [piece.bbox() for piece in metal1.each() if piece.bbox().contains(box.center())]
-        probe = db.Region(db.Box(box.left - cell.units(RULES["V1.c1"]), box.bottom - cell.units(RULES["V1.c"]),
-                                 box.right + cell.units(RULES["V1.c1"]), box.top + cell.units(RULES["V1.c"])))
+        probe = db.Region(db.Box(box.left - cell.units(RULES["V1.c"]), box.bottom - cell.units(RULES["V1.c1"]),
+                                 box.right + cell.units(RULES["V1.c"]), box.top + cell.units(RULES["V1.c1"])))
         assert landing and (probe - metal1).is_empty()
 
 

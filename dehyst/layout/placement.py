@@ -486,8 +486,9 @@ class Placement:
                 continue
             y0, y1 = self.levels[level]
             middle = (y0 + y1) // 2
-            left, right = centred(sizes.landing)
-            rects.append(Rect("Metal1", left, y0, right, y1, net))
+            left, right = centred(sizes.via + 2 * sizes.via_side)
+            low = middle - (sizes.via + 2 * sizes.via_end) // 2
+            rects.append(Rect("Metal1", left, min(y0, low), right, max(y1, low + sizes.via + 2 * sizes.via_end), net))
             low = middle - sizes.via // 2
             left, right = centred(sizes.via)
             rects.append(Rect("Via1", left, low, right, low + sizes.via, net))
