@@ -122,7 +122,7 @@ than the buffer's, which gives P3 and N3 more weight. In the schematic probe
 of the design review (Table 6) the start widths of 1.12 and 0.74 um gave a
 tied margin of 58.5 mV at tt. The narrower widths were chosen for the layout
 (Section 3.2). In the sign-off run of the clean-clone CI run of commit
-53a21c5 the extracted cell keeps a tied margin of 79.5 mV at tt and 65.5 mV
+d9653e4 the extracted cell keeps a tied margin of 79.5 mV at tt and 65.5 mV
 at ss. The cost is drive: the N stack has four devices in series, so the
 output is slower than sg13g2_nand2_1's (README, Table 3).
 
@@ -188,5 +188,5 @@ inside the walls of n1, n2 and sel, and n1 and n2, whose pass gates stand
 away from their stages. Each of them runs on one Metal2 line (n1 at low, SB
 at mid, n2 at high), with a Via1 where it meets its own Metal1. Every device
 is at most 0.84 um (P) or 0.58 um (N) wide, so the three gap levels keep
-Mn.b between their Metal2 lines. The cell takes 27 sites, against 26 for two
+Mn.b between their Metal2 lines. The cell takes 26 sites, as many as two
 sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1.

@@ -55,7 +55,7 @@ work started.
        Schmitt stage), both equal to !A, and the output inverter gives X = A.
      - signoff logic on dh_pdly2_1
      - covered, step 3 (logic of dh_pdly2_1 passes in the clean-clone CI
-       run of commit 53a21c5)
+       run of commit d9653e4)
    * - DR3
      - high
      - X = A at either setting of S, so an S to X arc has no output edge. The
@@ -188,7 +188,7 @@ transient with the DC sweep.
        hw_mv and margin_mv are the least over every sweep.
      - covered: built in step 2 (tests/test_hysteresis.py, the NAND2 and
        NOR2 sweep lists and the least in either order), and measured on the
-       drawn dh_stnand2_1 in the clean-clone CI run of commit 53a21c5, whose
+       drawn dh_stnand2_1 in the clean-clone CI run of commit d9653e4, whose
        tied sweep gives the least margin, 79.5 mV at tt and 65.5 mV at ss.
        The NOR2 waits for dh_stnor2_1 (step 7)
    * - R2-2
@@ -445,7 +445,9 @@ the library specification and the changed generator and cell documents,
 filed the five findings of Table 5. It ran kit DRC (maximal deck included)
 on both cells, ngspice probes on the extracted dh_pdly2_1 and dh_stdly2_1,
 and a routed probe of seven dh_pdly2_1 instances at every offset of the
-Metal2 track grid, in which all 21 pins were reached with no violation.
+Metal2 track grid, in which all 21 pins were reached with no violation. It
+reviewed the 27-site layout that came before the Via1 landings were turned
+to put their end enclosure above and below.
 
 .. list-table:: Table 5. Findings R8-1 to R8-5.
    :header-rows: 1

@@ -11,13 +11,13 @@ transient that does not pass the stage's upper or lower threshold is filtered.
 ## 1. Cells
 
 Table 1 lists the cells that are drawn. Areas are the lvs figures of the
-sign-off run in the clean-clone CI run of commit 53a21c5 (2026-12-19).
+sign-off run in the clean-clone CI run of commit d9653e4 (2026-12-20).
 
 | Cell         | Function     | Sites | Area (um2) | What a kit user would place for the same function      | Ratio |
 |--------------|--------------|-------|------------|--------------------------------------------------------|-------|
 | dh_stbuf_1   | X = A        | 8     | 14.5152    | sg13g2_buf_1, 7.2576 um2                               | 2.00  |
 | dh_stdly2_1  | X = A        | 15    | 27.216     | sg13g2_dlygate4sd3_1, 16.3296 um2                      | 1.67  |
-| dh_pdly2_1   | X = A        | 27    | 48.989     | two sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1, 47.1744 um2 | 1.04 |
+| dh_pdly2_1   | X = A        | 26    | 47.1744    | two sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1, 47.1744 um2 | 1.00 |
 | dh_stnand2_1 | Y = !(A & B) | 8     | 14.5152    | sg13g2_nand2_1, 7.2576 um2                             | 2.00  |
 
 Each drawn cell has a LEF abstract, Liberty at the typical (1.20 V, 25 C) and
@@ -31,7 +31,8 @@ yet, and each is a row of signoff/pending.
 dh_pdly2_1 passes A through one Schmitt stage while its static select S is
 low and through two while S is high. S has no timing arc, so S must be held
 steady while A moves, as its Liberty and Verilog model note. It is the only
-cell that uses Metal2 (three short lines, listed as obstructions in its LEF).
+cell that uses Metal2 (three short lines, listed with their vias as
+obstructions in its LEF).
 
 Table 2 gives the hysteresis on the extracted netlists, from the benches
 hyst_CELL of the same sign-off run. V_LH and V_HL are the input levels at
@@ -76,8 +77,8 @@ one's input rather than the grid load.
 | Cell, arc                 | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | Kit cell, same arc (rise, fall, ps)        |
 |---------------------------|----------------|----------------|----------------------|----------------------|--------------------------------------------|
 | dh_stdly2_1, A            | 448.5          | 483.2          | 129.0                | 114.3                | sg13g2_dlygate4sd3_1: 463.6, 480.2          |
-| dh_pdly2_1, A when S = 0  | 302.9          | 356.2          | 116.5                | 115.3                | one delay gate and the mux: 398.7, 433.6    |
-| dh_pdly2_1, A when S = 1  | 426.8          | 484.1          | 115.7                | 112.9                | two delay gates and the mux: 614.8, 662.9   |
+| dh_pdly2_1, A when S = 0  | 302.4          | 355.2          | 116.5                | 115.2                | one delay gate and the mux: 398.7, 433.6    |
+| dh_pdly2_1, A when S = 1  | 425.9          | 482.9          | 115.9                | 113.0                | two delay gates and the mux: 614.8, 662.9   |
 | dh_stnand2_1, A           | 312.4          | 380.8          | 293.7                | 321.6                | sg13g2_nand2_1: 129.5, 165.6                |
 | dh_stnand2_1, B           | 305.8          | 380.1          | 285.7                | 321.8                | sg13g2_nand2_1: 133.5, 165.1                |
 
