@@ -45,6 +45,9 @@ hands its result to the next.
    * - switches.py
      - The switch-level check of a library description (Section 3.1), run
        before anything is drawn.
+   * - joins.py
+     - Disjoint sets of connected nodes, for the switch-level check and the
+       routing's connectivity check.
    * - generator.py
      - Loads a description, runs the parts in order and reports a
        LayoutError that names the cell and the conflict.

@@ -10,6 +10,7 @@ import pytest
 from dehyst.layout import generator, switches
 from dehyst.layout.cell import Cell
 from dehyst.layout.generator import load_cell
+from dehyst.layout.joins import Joins
 from dehyst.layout.switches import LIMIT, SwitchError
 
 LIBRARY = ["dh_stbuf_1", "dh_stdly2_1", "dh_pdly2_1", "dh_stnand2_1"]
@@ -170,3 +171,12 @@ def test_garbled_function_stops():
     cell.functions = {"Y": "A &"}
     with pytest.raises(SwitchError, match="garbled"):
         switches.check(cell)
+
+
+@pytest.mark.parametrize("pairs", [[("a", "b"), ("b", "c")], [("c", "b"), ("b", "a")]])
+def test_joins_group_nodes_in_either_order(pairs):
+    joins = Joins()
+    for first, second in pairs:
+        joins.join(first, second)
+    assert joins.find("a") == joins.find("c")
+    assert joins.find("d") != joins.find("a")

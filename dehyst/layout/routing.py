@@ -6,6 +6,7 @@ import math
 
 from dehyst.layout.cell import RAILS
 from dehyst.layout.devices import apart, centred
+from dehyst.layout.joins import Joins
 from dehyst.layout.placement import REACH, ROWS
 
 
@@ -55,17 +56,8 @@ class Routing:
 
     def check_connections(self):
         placement = self.placement
-        parent = {}
-
-        def find(node):
-            parent.setdefault(node, node)
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
-        def join(first, second):
-            parent[find(first)] = find(second)
+        joins = Joins()
+        find, join = joins.find, joins.join
 
         members = {}
         contacted = set()

@@ -5,6 +5,7 @@
 import itertools
 
 from dehyst.layout.cell import RAILS
+from dehyst.layout.joins import Joins
 from dehyst.sim.logic import Function, LogicError, when
 
 # A description is solved for every input state by trying each level of the
@@ -25,21 +26,13 @@ def conducts(device, levels):
 
 def groups(devices, levels):
     """Nets joined by the devices that conduct at these gate levels."""
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
+    joins = Joins()
     for device in devices:
-        find(device.drain)
-        find(device.source)
+        joins.find(device.drain)
+        joins.find(device.source)
         if conducts(device, levels):
-            parent[find(device.drain)] = find(device.source)
-    return find
+            joins.join(device.drain, device.source)
+    return joins.find
 
 
 def settle(cell, inputs, devices=None, outputs=True, also=()):
