@@ -17,6 +17,12 @@ from dehyst.sim.runner import SimError, models_folder, read_table, run, subckt_p
 STEP = 0.001                    # V, DC sweep step
 START_BAND = 0.1                # share of VDD a settled output may sit from its rail
 
+# Newton iterations a sweep point may take. At the output's snap the previous
+# point lies on a branch that has just vanished, and ngspice's 50 are too few
+# to reach the other one at some corners, so it falls back to stepping
+# methods that fail there and ends on a transient operating point.
+ITERATIONS = 1000
+
 
 class HysteresisError(Exception):
     pass
@@ -187,6 +193,7 @@ def deck(cell, sweep, ports, netlist, header, vdd):
         f"vsupply vdd 0 {vdd:g}",
         "vin in 0 0",
         f"xcell {' '.join(nodes)} {cell.name}",
+        f".option itl2={ITERATIONS}",
         ".control",
         f"dc vin 0 {vdd:g} {STEP:g}",
         f"wrdata up.txt v({output})",
