@@ -2,6 +2,7 @@
 # test_hysteresis.py   threshold sweeps, their figures and the cross-check
 # ------------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,10 +10,10 @@ import pytest
 from dehyst.layout.cell import Cell
 from dehyst.layout.generator import load_cell
 from dehyst.sim import crosscheck, hysteresis
-from dehyst.sim.corners import read_corners
+from dehyst.sim.corners import Corner, read_corners
 from dehyst.sim.crosscheck import CrossCheckError, Ramp
 from dehyst.sim.hysteresis import HysteresisError, Sweep, Thresholds
-from dehyst.sim.runner import SimError, log_errors, models_folder, read_table, subckt_ports
+from dehyst.sim.runner import SimError, log_errors, models_folder, read_table, run, subckt_ports
 from tests.conftest import CASES
 
 EXTRACTED = Path("build/extracted/dh_stbuf_1.spice")
@@ -314,6 +315,51 @@ def test_extracted_buffer_at_tt(tmp_path):
     figures = hysteresis.summary(results)
     assert figures["vlh_mv"] > 600 + figures["margin_mv"] - 1e-6
     assert figures["hw_mv"] > 40
+
+
+# ==============================================================================
+# Snap at fs, 1.08 V, -40 C
+# ==============================================================================
+
+SNAP_CASE = CASES / "snap_fs_dh_stbuf_1.sp"
+SNAP_CORNER = Corner(name="fs", process="fs", vdd=1.08, temp=-40)
+SLOW_RAMP = 128e-6              # s each way, about 8 mV/us
+
+
+@pytest.fixture
+def snap_folder(tmp_path):
+    assert EXTRACTED.is_file(), "run make all first: no extracted netlist of dh_stbuf_1"
+    (tmp_path / "corner.spice").write_text(SNAP_CORNER.header(models_folder()))
+    shutil.copy(EXTRACTED, tmp_path / "dh_stbuf_1.spice")
+    return tmp_path
+
+
+def test_snap_case_is_the_bench_deck_without_its_iteration_limit():
+    cell = load_cell("dh_stbuf_1")
+    sweep = hysteresis.sweeps(cell)[0]
+    written = hysteresis.deck(cell, sweep, ["A", "X", "VDD", "VSS"], "dh_stbuf_1.spice",
+                              "corner.spice", SNAP_CORNER.vdd).splitlines()
+    option = f".option itl2={hysteresis.ITERATIONS}"
+    assert option in written
+    assert [line for line in written[1:] if line != option] == SNAP_CASE.read_text().splitlines()[1:]
+
+
+def test_snap_case_with_ngspice_defaults_is_still_refused(snap_folder):
+    with pytest.raises(SimError, match="stepping failed"):
+        run(SNAP_CASE.read_text(), snap_folder, cell="dh_stbuf_1", corner="fs", bench="hysteresis")
+
+
+def test_snap_converges_within_2_mv_of_a_slow_ramp(snap_folder):
+    cell = load_cell("dh_stbuf_1")
+    sweep = hysteresis.sweeps(cell)[0]
+    netlist, header = snap_folder / "dh_stbuf_1.spice", snap_folder / "corner.spice"
+    dc = hysteresis.measure(cell, sweep, netlist, header, SNAP_CORNER, snap_folder / "dc")
+    ramp = crosscheck.transient(cell, sweep, netlist, header, SNAP_CORNER, SLOW_RAMP,
+                                snap_folder / "ramp")
+    assert abs(ramp.vlh - dc.vlh) <= 0.002 and abs(ramp.vhl - dc.vhl) <= 0.002
+
+    # a ramp overshoots the fold, so it reads outside the DC thresholds
+    assert ramp.vlh > dc.vlh - hysteresis.STEP / 2 and ramp.vhl < dc.vhl + hysteresis.STEP / 2
 
 
 # ==============================================================================
