@@ -130,6 +130,9 @@ gate column of width W / ng. A column holds one item in each row:
    * - None
      - nothing in this row, so the island breaks
 
+A finger narrower than Act.a (W / ng) or shorter than Gat.a stops the build,
+because its Activ is W / ng tall and its poly L wide.
+
 ``diff(p, n)`` and ``gate(p, n)`` build the common columns, and
 ``column(p=..., n=...)`` builds a mixed one (a P finger over an N contact,
 for example). ``cut()`` breaks the diffusion of both rows, and ``cut("n")`` or
@@ -155,8 +158,8 @@ Routing intent is given by net and level:
   joins the fingers of the named devices;
 - ``metal2(net, level, devices)`` draws a Metal2 line at a gap level with a
   Via1 in every column where the net reaches that level (a contact's strap, a
-  gate contact or a contact's run), so the net passes over walls of other
-  nets. The kit's sg13g2_sdfbbp_1 also draws Metal2 inside the cell.
+  gate contact, a contact's run, or its pin at that level when no wire of the
+  net runs there), so the net passes over walls of other nets. The kit's sg13g2_sdfbbp_1 also draws Metal2 inside the cell.
 
 The levels are ``p_edge`` and ``n_edge`` (bridges along the outer edge of
 each band, beside the rails) and ``low``, ``mid`` and ``high`` in the gap.
@@ -213,6 +216,18 @@ The levels are set once per cell:
   together are at most 1.50 um wide. Then the three levels keep M1.b from
   each other and the gap carries three wires.
 
+The N band's floor lies Gat.c plus Gat.d above the substrate tap or pSD.j
+above the tap's pSD, whichever is higher, and the P band's ceiling lies
+likewise below the well tap and pSD.i below the pSD edge. The widest device
+of each row hangs from that edge. Bridges and the strap floor and ceiling sit
+at fixed heights beside the rails, though, so a diffusion column under a
+bridge loses contact room as its band edge moves toward the rail. Where a
+column would then hold no contact, the row is moved back toward the gap by
+the shortfall. A lower pSD.j or pSD.i therefore cannot leave a column
+without a contact when the kit's value gives it one. In dh_pdly2_1 the n1
+column under the nmid1 bridge holds exactly one contact at the kit's pSD.j,
+so a lower pSD.j leaves the N row where it is.
+
 A diffusion column's contacts fill its Activ less Cnt.c, pushed toward the
 rail. Where a wire of another net passes over the column, along the band edge
 or at a gap level, the contacts keep M1.b plus M1.c1 from that wire, so the
@@ -247,7 +262,9 @@ whole sites, so abutted cells keep every spacing.
 
 A Metal2 line's Via1 sits on a Metal1 landing as wide as Via1 with V1.c on
 both sides and as tall as Via1 with V1.c1 above and below, so the landing
-adds little to its column's width. The line is Mn.a tall, which gives
+adds little to its column's width. A landing that no wire joins and whose
+Metal1 in its column holds less than M1.d, as on a gate contact with nothing
+else of its net, is widened until it holds M1.d. The line is Mn.a tall, which gives
 Via1 its Mn.c above and below, and it runs M2.c1 past its outer vias, or
 further, evenly on both ends, where Mn.d needs a longer line. Two Metal2
 lines keep Mn.b whatever their nets, unless they overlap, so lines at
@@ -266,7 +283,11 @@ compaction, a later column keeps its distance from the wire's end.
 
 Every signal port has a pin column, whose landing is as tall as its level's
 wire and as wide as Via1 with V1.c1 at both ends, or wider where M1.d needs
-it. A wire of the port's net at the landing's level joins it to the cell. The
+it. A wire of the port's net at the landing's level joins it to the cell. A
+pin that no wire of its net reaches at its level takes a Via1 of the net's
+Metal2 line at that level instead, with V1.c1 at both ends and V1.c above and
+below. Its landing then stands alone, so M1.d is held by the landing itself. A
+pin that meets neither stops the build. The
 pin is the whole Metal1 of the port's net, so an output whose P and N contacts
 sit in different columns is one pin. Wires of different nets are checked
 against each other and against the rails with the spacing table, and a
@@ -286,10 +307,13 @@ Each technique has a small description in tests/cases/ that the earlier
 generator refused, with a hand-written CDL: a split gate column, a two-finger
 device, a long P finger over a short N finger, stepped Activ, an output whose
 P and N contacts sit in different columns, bridges along both band edges
-beside the rails, an N row that breaks under a P island that runs on, and an
-input on both sides of the output wall, joined by a Metal2 line to a split
-column on one net whose P contact runs down to the N contact. A unit test
-builds each and checks the technique in the written GDS, and ``make cases``
+beside the rails, an N row that breaks under a P island that runs on, an
+input on both sides of the output wall joined by a Metal2 line to a split
+column on one net whose P contact runs down to the N contact, an inverter
+whose pins sit beyond the far wall and only Metal2 reaches them (gen_far_pin),
+and the bridges with
+0.42 um devices, whose rows are moved toward the gap (gen_narrow_bridge). A
+unit test builds each and checks the technique in the written GDS, and ``make cases``
 runs the kit's DRC, LVS and the LEF check on all of them through signoff
 (signoff/cases.toml, only these checks, because the cases are not library
 cells). The Metal2 line is tested for its via enclosures and end enclosure,
@@ -304,3 +328,45 @@ select delay with its selector reversed and with one pass gate on a single
 phase, on the NAND2 without each of its eight stack and pair devices, on a
 latch, a rail fight and a wrong function, and just below and past its limit
 of 12 internal gate nets.
+
+In gen_far_pin both pin landings and the via landing on the gate contact
+are tested to be single boxes whose area is M1.d within one grid step of
+their width. The widths hold at exactly their area and grow one step just
+past it. With M1.d one grid step lower the landings fall below the kit's area,
+and the kit's DRC of the cases flags them. Every library
+cell is built with each band rule (Gat.c, Gat.d, pSD.c, pSD.i, pSD.j) one
+grid step lower. The row move is tested on gen_bridge with devices whose output
+column holds exactly one contact, and one grid step narrower and wider, and
+in gen_narrow_bridge each output contact is found M1.b plus M1.c1 from its
+bridge and Cnt.c inside the Activ's gap edge. A
+finger exactly Act.a wide and one exactly Gat.a long build, and one grid step
+less stops the build.
+
+The generator does not read Gat.e, Cnt.g1 and Cnt.g2. The row template holds
+them with room, and a test measures them in the GDS of every library cell.
+Table 4 gives the least values found.
+
+.. list-table:: Table 4. Least values of the rules measured on the library cells.
+   :header-rows: 1
+   :widths: 14 22 16 16 32
+
+   * - Rule
+     - Measure
+     - Kit value
+     - Least found
+     - Where
+   * - Gat.e
+     - GatPoly area
+     - 0.09 um²
+     - 0.1771 um²
+     - dh_pdly2_1
+   * - Cnt.g1
+     - pSD space to Cont on n+ Activ
+     - 0.09 um
+     - 0.10 um
+     - well tap contacts, every cell
+   * - Cnt.g2
+     - pSD overlap of Cont on p+ Activ
+     - 0.09 um
+     - 0.10 um
+     - substrate tap contacts, every cell

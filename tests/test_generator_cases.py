@@ -104,7 +104,7 @@ def drawn(written, name):
 
 def test_every_case_is_built_and_signed_off():
     described = sorted(path.stem for path in CASES.glob("gen_*.py"))
-    assert len(described) == 8
+    assert len(described) == 10
     assert sorted(NAMES) == described
     assert sorted(path.stem for path in CASES.glob("gen_*.cdl")) == described
 
@@ -405,3 +405,72 @@ def test_contact_run_joins_the_two_contacts_of_a_split_column(written):
     joined = [polygon for polygon in run.each()
               if all(polygon.bbox().contains(box.center()) for box in contacts)]
     assert joined
+
+
+# ==============================================================================
+# Pin reached by Metal2
+# ==============================================================================
+
+def alone_at_m1_d(cell, polygon):
+    """A box whose area is M1.d or more by less than one grid step of its width."""
+    assert polygon.is_box()
+    box = polygon.bbox()
+    area = box.width() * box.height() * cell.dbu * cell.dbu
+    step = box.height() * cell.units(RULES["grid"]) * cell.dbu * cell.dbu
+    return RULES["M1.d"] <= area + 1e-9 and area < RULES["M1.d"] + step
+
+
+@pytest.mark.parametrize("net", ["A", "Y"])
+def test_far_pin_landing_stands_alone_at_m1_d(written, net):
+    cell = drawn(written, "gen_far_pin")
+    (polygon,) = list(cell.metal_at(cell.label(net)).each())
+    assert alone_at_m1_d(cell, polygon)
+
+
+def test_via_landing_on_a_lone_gate_contact_holds_m1_d(written):
+    cell = drawn(written, "gen_far_pin")
+    (contact,) = cell.gate_contacts()
+    (polygon,) = list(cell.region("Metal1").interacting(db.Region(contact)).each())
+    assert alone_at_m1_d(cell, polygon)
+
+
+@pytest.mark.parametrize("net", ["A", "Y"])
+def test_far_pin_joins_its_net_through_metal2(written, net):
+    gds = written["gen_far_pin"]
+    cell = drawn(written, "gen_far_pin")
+    metal2 = shapes_on(gds, "gen_far_pin", LAYERS["Metal2"])
+    vias = shapes_on(gds, "gen_far_pin", LAYERS["Via1"])
+    assert metal2.count() == 2 and vias.count() == 4
+    landing = cell.metal_at(cell.label(net))
+    if net == "Y":
+        output = list(cell.diffusion_contacts("p").values())[-1]
+        other = cell.region("Metal1").interacting(db.Region(output[0]))
+    else:
+        other = cell.region("Metal1").interacting(db.Region(cell.gate_contacts()[0]))
+    (line,) = list(metal2.interacting(vias.interacting(landing)).each())
+    assert vias.interacting(landing).count() == 1
+    assert vias.interacting(other).count() == 1
+    assert vias.interacting(other).interacting(db.Region(line)).count() == 1
+
+
+# ==============================================================================
+# Rows moved toward the gap
+# ==============================================================================
+
+@pytest.mark.parametrize("row", ["p", "n"])
+def test_narrow_output_column_holds_one_contact_between_bridge_and_gap(written, row):
+    cell = drawn(written, "gen_narrow_bridge")
+    columns = list(cell.diffusion_contacts(row).values())
+    assert len(columns) == 5
+    (contact,) = columns[2]
+    strip = db.Region(db.Box(contact.left, 0, contact.right, cell.height))
+    activ = (cell.region("Activ") & strip & cell.band(row)).bbox()
+    bridge = (cell.region("Metal1").interacting(db.Region(columns[1][0])) & strip).bbox()
+    keep = cell.units(RULES["M1.b"] + RULES["M1.c1"])
+    enclosure = cell.units(RULES["Cnt.c"])
+    if row == "p":
+        assert bridge.bottom - contact.top == keep
+        assert contact.bottom - activ.bottom == enclosure
+    else:
+        assert contact.bottom - bridge.top == keep
+        assert activ.top - contact.top == enclosure

@@ -11,7 +11,8 @@ import pytest
 from dehyst.layout.cell import RAILS, Cell, column, cut, diff, finger, gate, pin
 from dehyst.layout.devices import TOLERANCE, centred, grid_units
 from dehyst.layout.generator import Generator, LayoutError, build, load_cell
-from dehyst.layout.measure import MeasureError, least_gap, read_cell, shapes_on
+from dehyst.layout.measure import (MeasureError, least_area, least_enclosure, least_gap, least_separation,
+                                   read_cell, shapes_on)
 from dehyst.layout.rules import RuleError, Rules, read_layers
 from dehyst.layout.template import HEIGHT, PIN_PITCH, SITE_WIDTH
 from tests.conftest import CASES
@@ -124,6 +125,73 @@ def test_least_gap_needs_two_edges_in_reach():
         least_gap([])
     with pytest.raises(MeasureError, match="no two edges lie within 1.0 um"):
         least_gap([(0, 0, 0.16, 0.16), (5, 0, 5.16, 0.16)])
+
+
+def test_least_area_picks_the_smaller_in_either_order():
+    small = [(0.0, 0.0, 0.3, 0.3)]
+    large = [(1.0, 1.0, 1.5, 1.5)]
+    assert least_area(small + large) == pytest.approx(0.09)
+    assert least_area(large + small) == pytest.approx(0.09)
+
+
+def test_least_area_merges_touching_boxes():
+    assert least_area([(0.0, 0.0, 0.3, 0.3), (0.3, 0.0, 0.6, 0.1)]) == pytest.approx(0.12)
+
+
+def test_least_area_of_nothing_fails():
+    with pytest.raises(MeasureError, match="no shapes to measure an area of"):
+        least_area([])
+
+
+def test_least_enclosure_picks_the_smaller_in_either_order():
+    outer = [(0.0, 0.0, 1.0, 1.0)]
+    near = (0.09, 0.2, 0.25, 0.36)
+    far = (0.5, 0.5, 0.66, 0.66)
+    assert least_enclosure(outer, [near, far]) == pytest.approx(0.09)
+    assert least_enclosure(outer, [far, near]) == pytest.approx(0.09)
+
+
+def test_least_enclosure_one_step_either_side_of_a_value():
+    outer = [(0.0, 0.0, 1.0, 1.0)]
+    assert least_enclosure(outer, [(0.085, 0.2, 0.245, 0.36)]) == pytest.approx(0.085)
+    assert least_enclosure(outer, [(0.095, 0.2, 0.255, 0.36)]) == pytest.approx(0.095)
+
+
+def test_shape_past_the_outer_edge_is_enclosed_by_nothing():
+    assert least_enclosure([(0.0, 0.0, 1.0, 1.0)], [(-0.05, 0.2, 0.11, 0.36)]) == 0.0
+    assert least_enclosure([(0.0, 0.0, 1.0, 1.0)], [(2.0, 2.0, 2.16, 2.16)]) == 0.0
+
+
+def test_least_enclosure_needs_an_inner_shape_in_reach():
+    with pytest.raises(MeasureError, match="no inner shapes"):
+        least_enclosure([(0.0, 0.0, 1.0, 1.0)], [])
+    with pytest.raises(MeasureError, match="no inner shape lies within 0.1 um"):
+        least_enclosure([(0.0, 0.0, 1.0, 1.0)], [(0.4, 0.4, 0.56, 0.56)], reach=0.1)
+
+
+def test_least_separation_picks_the_smaller_in_either_order():
+    first = [(0.0, 0.0, 1.0, 1.0)]
+    near = (1.09, 0.2, 1.25, 0.36)
+    far = (1.5, 0.2, 1.66, 0.36)
+    assert least_separation(first, [near, far]) == pytest.approx(0.09)
+    assert least_separation(first, [far, near]) == pytest.approx(0.09)
+    assert least_separation([near, far], first) == pytest.approx(0.09)
+
+
+def test_least_separation_is_measured_corner_to_corner():
+    assert least_separation([(0.0, 0.0, 1.0, 1.0)], [(1.06, 1.08, 1.2, 1.2)]) == pytest.approx(0.1)
+
+
+def test_touching_or_overlapping_shapes_are_separated_by_nothing():
+    assert least_separation([(0.0, 0.0, 1.0, 1.0)], [(1.0, 0.2, 1.16, 0.36)]) == 0.0
+    assert least_separation([(0.0, 0.0, 1.0, 1.0)], [(0.9, 0.2, 1.06, 0.36)]) == 0.0
+
+
+def test_least_separation_needs_shapes_on_both_sides_in_reach():
+    with pytest.raises(MeasureError, match="no shapes on one side"):
+        least_separation([(0.0, 0.0, 1.0, 1.0)], [])
+    with pytest.raises(MeasureError, match="no two shapes lie within 1.0 um"):
+        least_separation([(0.0, 0.0, 1.0, 1.0)], [(3.0, 3.0, 3.2, 3.2)])
 
 
 def test_measure_of_missing_or_garbled_gds_fails(tmp_path):
@@ -420,6 +488,132 @@ def test_contact_columns_follow_cnt_b_one_step_lower(tmp_path):
     packed = [column for column in columns.values() if len(column) > 1]
     assert packed
     assert all(set(contact_gaps(column)) == {space} for column in packed)
+
+
+# ==============================================================================
+# Band edges one grid step lower
+# ==============================================================================
+
+# rules that set an edge of a device band: the end caps' room from the taps,
+# the gates' room from pSD, and the P Activ's inset from the cell's sides
+BAND_RULES = ["Gat.c", "Gat.d", "pSD.c", "pSD.i", "pSD.j"]
+LIBRARY = sorted(path.stem for path in CELLS.glob("dh_*.py"))
+
+
+def test_library_is_the_four_cells():
+    assert LIBRARY == ["dh_pdly2_1", "dh_stbuf_1", "dh_stdly2_1", "dh_stnand2_1"]
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+@pytest.mark.parametrize("rule", BAND_RULES)
+def test_band_rule_one_step_lower_builds_every_library_cell(rule, name):
+    rules = shifted(rule, -1)
+    assert rules[rule] < Rules()[rule]
+    Generator(load_cell(name), rules=rules).build()
+
+
+def pdly2_rows(steps):
+    """Rows and levels only, because a tighter pSD.j narrows the gap past what the cell needs."""
+    from dehyst.layout.placement import Placement
+    from dehyst.layout.row import Row
+
+    placement = Placement(load_cell("dh_pdly2_1"), Row(rules=shifted("pSD.j", steps)))
+    placement.vertical()
+    return placement
+
+
+def test_relaxed_psd_j_leaves_the_n_row_where_its_bridge_holds_it():
+    # the n1 column under the nmid1 bridge holds exactly one contact at the kit's pSD.j
+    kit, lower, higher = pdly2_rows(0), pdly2_rows(-1), pdly2_rows(1)
+    assert lower.n_top == kit.n_top
+    assert higher.n_top == kit.n_top + 1
+    (contact,) = lower.contact_window(5, "n")
+    keep = lower.sizes.metal_space + lower.sizes.metal_end
+    assert contact[0] == lower.levels["n_edge"][1] + keep
+    assert contact[1] == lower.n_top - lower.sizes.activ_enclosure
+
+
+def test_relaxed_psd_j_moves_an_n_row_that_nothing_holds():
+    kit = Generator(load_cell("dh_stbuf_1")).build().placement
+    lower = Generator(load_cell("dh_stbuf_1"), rules=shifted("pSD.j", -1)).build().placement
+    assert lower.n_top == kit.n_top - 1
+
+
+def narrow_bridge(p_width, n_width):
+    """gen_bridge with narrower devices, whose output columns sit under both bridges."""
+    from tests.build_cases import load_case
+
+    cell = load_case("gen_bridge")
+    for name, device in list(cell.devices.items()):
+        width = p_width if device.kind == "pmos" else n_width
+        cell.devices[name] = dataclasses.replace(device, w=width)
+    return cell
+
+
+def test_bridge_moves_a_narrow_row_toward_the_gap_by_its_shortfall():
+    # one contact just fits the output columns of 0.58 um P and N; narrower rows move
+    fits = Generator(narrow_bridge(0.58, 0.58)).build().placement
+    short = Generator(narrow_bridge(0.575, 0.575)).build().placement
+    wide = Generator(narrow_bridge(0.585, 0.585)).build().placement
+    assert (short.n_top, short.p_bottom) == (fits.n_top, fits.p_bottom)
+    assert (wide.n_top, wide.p_bottom) == (fits.n_top + 1, fits.p_bottom - 1)
+    narrow = Generator(narrow_bridge(0.42, 0.42)).build().placement
+    assert (narrow.n_top, narrow.p_bottom) == (fits.n_top, fits.p_bottom)
+    keep = narrow.sizes.metal_space + narrow.sizes.metal_end
+    (p_contact,) = narrow.contact_window(5, "p")
+    (n_contact,) = narrow.contact_window(5, "n")
+    assert p_contact[1] == narrow.levels["p_edge"][0] - keep
+    assert p_contact[0] == narrow.p_bottom + narrow.sizes.activ_enclosure
+    assert n_contact[0] == narrow.levels["n_edge"][1] + keep
+    assert n_contact[1] == narrow.n_top - narrow.sizes.activ_enclosure
+
+
+def test_narrow_column_with_no_room_of_its_own_still_stops():
+    cell = plain_inverter()
+    cell.nmos("N1", "Y", "A", "VSS", w=0.29, l=0.13)
+    with pytest.raises(LayoutError, match="dh_case: n diffusion of VSS in column 1 has no room for a contact"):
+        Generator(cell).build()
+
+
+# ==============================================================================
+# Finger width and length
+# ==============================================================================
+
+def three_outputs(width, length=0.13):
+    """P2 and N2 between two columns held wide by their other neighbours."""
+    cell = Cell("dh_case", ports=["A", "B", "C", "Y", "Z", "VDD", "VSS"])
+    cell.pmos("P1", "Y", "A", "VDD", w=0.84, l=0.13)
+    cell.pmos("P2", "Z", "B", "VDD", w=width, l=length)
+    cell.pmos("P3", "Z", "C", "VDD", w=0.84, l=0.13)
+    cell.nmos("N1", "Y", "A", "VSS", w=0.52, l=0.13)
+    cell.nmos("N2", "Z", "B", "VSS", w=width, l=length)
+    cell.nmos("N3", "Z", "C", "VSS", w=0.52, l=0.13)
+    cell.sticks = [diff("Y", "Y"), pin("Y", "high"), gate("P1", "N1", at="low"), pin("A", "low"),
+                   diff("VDD", "VSS"), gate("P2", "N2", at="high"), pin("B", "high"), diff("Z", "Z"),
+                   pin("Z", "mid"), gate("P3", "N3", at="low"), pin("C", "low"), diff("VDD", "VSS")]
+    for net, level in (("Y", "high"), ("A", "low"), ("B", "high"), ("Z", "mid"), ("C", "low")):
+        cell.wire(net, level)
+    return cell
+
+
+def test_finger_exactly_act_a_wide_builds_and_one_step_narrower_stops():
+    generator = Generator(three_outputs(Rules()["Act.a"])).build()
+    assert generator.placement.fingers["p"][5][0] == generator.row.rule("Act.a")
+    with pytest.raises(LayoutError, match=r"dh_case: P2 finger of 0\.145 um is narrower than Act\.a \(0\.15 um\)"):
+        Generator(three_outputs(0.145)).build()
+
+
+def test_two_fingers_each_narrower_than_act_a_stop():
+    cell = two_finger_inverter(0.29, 1.48)
+    with pytest.raises(LayoutError, match=r"dh_case: P1 finger of 0\.145 um is narrower than Act\.a"):
+        Generator(cell).build()
+
+
+def test_finger_exactly_gat_a_long_builds_and_one_step_shorter_stops():
+    generator = Generator(three_outputs(0.3, Rules()["Gat.a"])).build()
+    assert generator.placement.fingers["p"][5][1] == generator.row.rule("Gat.a")
+    with pytest.raises(LayoutError, match=r"dh_case: P2 L of 0\.125 um is shorter than Gat\.a \(0\.13 um\)"):
+        Generator(three_outputs(0.3, 0.125)).build()
 
 
 def odd_length_inverter():
@@ -844,3 +1038,124 @@ def test_metal2_lines_of_one_net_keep_mn_b_too():
     Generator(one_net_two_lines(), rules=Tightened("Mn.b", round(gap * grid, 6))).build()
     with pytest.raises(LayoutError, match="dh_case: Metal2 of A runs .* um from A"):
         Generator(one_net_two_lines(), rules=Tightened("Mn.b", round((gap + 1) * grid, 6))).build()
+
+
+# ==============================================================================
+# Pin landings reached by Metal2
+# ==============================================================================
+
+def far_pin():
+    from tests.build_cases import load_case
+
+    return load_case("gen_far_pin")
+
+
+def landing(generator, net):
+    (index,) = [index for index, placed in enumerate(generator.placed) if placed.column.pin and placed.column.pin[0] == net]
+    return index, {rect.layer: rect for rect in generator.placed[index].rects}
+
+
+def test_lone_pin_takes_the_via_of_its_metal2_line():
+    generator = Generator(far_pin()).build()
+    index, rects = landing(generator, "Y")
+    assert index in generator.placement.jumper_span[("Y", "mid", None)]
+    metal, via = rects["Metal1"], rects["Via1"]
+    assert (metal.y0, metal.y1) == generator.placement.levels["mid"]
+    assert min(via.dx0 - metal.dx0, metal.dx1 - via.dx1) >= generator.row.rule("V1.c1")
+    assert min(via.y0 - metal.y0, metal.y1 - via.y1) >= generator.row.rule("V1.c")
+
+
+def test_pin_on_a_wire_takes_no_via():
+    from tests.build_cases import load_case
+
+    generator = Generator(load_case("gen_jumper")).build()
+    index, rects = landing(generator, "A")
+    assert index not in generator.placement.jumper_span[("A", "low", None)]
+    assert set(rects) == {"Metal1"}
+
+
+def test_lone_landing_keeps_its_width_at_exactly_m1_d_and_grows_just_past_it():
+    grid = Rules()["grid"]
+    _, rects = landing(Generator(far_pin()).build(), "Y")
+    metal = rects["Metal1"]
+    width, height = metal.dx1 - metal.dx0, metal.y1 - metal.y0
+    assert (width - 1) * height * grid * grid < Rules()["M1.d"] <= width * height * grid * grid
+    area = round(width * height * grid * grid, 8)
+    _, same = landing(Generator(far_pin(), rules=Tightened("M1.d", area)).build(), "Y")
+    assert same["Metal1"].dx1 - same["Metal1"].dx0 == width
+    _, wider = landing(Generator(far_pin(), rules=Tightened("M1.d", area + grid * grid)).build(), "Y")
+    assert wider["Metal1"].dx1 - wider["Metal1"].dx0 == width + 1
+
+
+def test_lone_landing_narrows_with_m1_d_one_step_lower():
+    grid = Rules()["grid"]
+    _, kit = landing(Generator(far_pin()).build(), "Y")
+    _, lower = landing(Generator(far_pin(), rules=shifted("M1.d", -1)).build(), "Y")
+    metal = lower["Metal1"]
+    assert (metal.dx1 - metal.dx0) * (metal.y1 - metal.y0) * grid * grid < Rules()["M1.d"]
+    assert metal.dx1 - metal.dx0 < kit["Metal1"].dx1 - kit["Metal1"].dx0
+
+
+def test_pin_that_meets_neither_wire_nor_metal2_stops():
+    cell = far_pin()
+    cell.jumpers = []
+    with pytest.raises(LayoutError, match="gen_far_pin: pin Y at mid meets no wire or Metal2 line of its net"):
+        Generator(cell).build()
+
+
+def gate_via_landing(generator, net):
+    """The Via1 landing of a net's Metal2 line in its one column that is not a pin."""
+    sizes = generator.placement.sizes
+    (metal,) = [rect for placed in generator.placed if not placed.column.pin for rect in placed.rects
+                if rect.layer == "Metal1" and rect.net == net and rect.y1 - rect.y0 == sizes.via + 2 * sizes.via_end]
+    return metal
+
+
+def test_lone_via_landing_keeps_its_width_at_exactly_m1_d_and_grows_just_past_it():
+    grid = Rules()["grid"]
+    metal = gate_via_landing(Generator(far_pin()).build(), "A")
+    width, height = metal.dx1 - metal.dx0, metal.y1 - metal.y0
+    assert (width - 1) * height * grid * grid < Rules()["M1.d"] <= width * height * grid * grid
+    area = round(width * height * grid * grid, 8)
+    same = gate_via_landing(Generator(far_pin(), rules=Tightened("M1.d", area)).build(), "A")
+    assert same.dx1 - same.dx0 == width
+    wider = gate_via_landing(Generator(far_pin(), rules=Tightened("M1.d", area + grid * grid)).build(), "A")
+    assert wider.dx1 - wider.dx0 == width + 1
+
+
+def test_via_landing_on_a_wire_keeps_its_via_width():
+    from tests.build_cases import load_case
+
+    generator = Generator(load_case("gen_jumper")).build()
+    sizes = generator.placement.sizes
+    landings = [rect for placed in generator.placed for rect in placed.rects
+                if rect.layer == "Metal1" and rect.net == "A" and rect.y1 - rect.y0 == sizes.via + 2 * sizes.via_end]
+    assert len(landings) == 2
+    assert {rect.dx1 - rect.dx0 for rect in landings} == {sizes.via + 2 * sizes.via_side}
+
+
+def test_union_area_counts_overlap_once_in_either_order():
+    from dehyst.layout.devices import Rect
+    from dehyst.layout.placement import union_area
+
+    wide = Rect("Metal1", 0, 0, 10, 4)
+    tall = Rect("Metal1", 3, -2, 7, 8)
+    apart = Rect("Metal1", 20, 0, 22, 2)
+    assert union_area([wide, tall]) == 40 + 24
+    assert union_area([tall, wide]) == 40 + 24
+    assert union_area([wide, tall, apart]) == 40 + 24 + 4
+    assert union_area([]) == 0
+
+
+def test_boxes_touching_at_a_corner_only_are_not_joined():
+    from dehyst.layout.devices import Rect
+    from dehyst.layout.placement import Placement, abut
+
+    first = Rect("Metal1", 0, 0, 10, 10)
+    corner = Rect("Metal1", 10, 10, 20, 20)
+    edge = Rect("Metal1", 10, 5, 20, 20)
+    assert not abut(first, corner) and not abut(corner, first)
+    assert abut(first, edge) and abut(edge, first)
+    assert Placement.touching(first, [corner, edge]) == [first, edge, corner]
+    assert Placement.touching(first, [corner]) == [first]
+

@@ -50,3 +50,45 @@ def least_gap(shapes, reach=REACH):
     if not distances:
         raise MeasureError(f"no two edges lie within {reach} um of each other")
     return round(min(distances) * DBU, 4)
+
+
+def least_area(shapes):
+    """Area in um2 of the smallest merged polygon."""
+    region = shapes.merged() if isinstance(shapes, db.Region) else region_of(shapes)
+    areas = [polygon.area() for polygon in region.each()]
+    if not areas:
+        raise MeasureError("no shapes to measure an area of")
+    return round(min(areas) * DBU * DBU, 8)
+
+
+def least_enclosure(outer, inner, reach=REACH):
+    """Least distance in um from the inner shapes to the edge of the outer ones around them.
+
+    An inner shape that reaches past the outer edge is enclosed by 0.
+    """
+    outer = outer if isinstance(outer, db.Region) else region_of(outer)
+    inner = inner if isinstance(inner, db.Region) else region_of(inner)
+    if inner.is_empty():
+        raise MeasureError("no inner shapes to measure an enclosure of")
+    if not (inner - outer).is_empty():
+        return 0.0
+    pairs = outer.enclosing_check(inner, round(reach / DBU) + 1)
+    distances = [pair.distance() for pair in pairs.each()]
+    if not distances:
+        raise MeasureError(f"no inner shape lies within {reach} um of the outer edge")
+    return round(min(distances) * DBU, 4)
+
+
+def least_separation(first, second, reach=REACH):
+    """Least distance in um between shapes of two layers; 0 where they touch or overlap."""
+    first = first if isinstance(first, db.Region) else region_of(first)
+    second = second if isinstance(second, db.Region) else region_of(second)
+    if first.is_empty() or second.is_empty():
+        raise MeasureError("no shapes on one side to measure a separation from")
+    if not (first & second).is_empty() or first.interacting(second).count():
+        return 0.0
+    pairs = first.separation_check(second, round(reach / DBU) + 1)
+    distances = [pair.distance() for pair in pairs.each()]
+    if not distances:
+        raise MeasureError(f"no two shapes lie within {reach} um of each other")
+    return round(min(distances) * DBU, 4)

@@ -17,6 +17,36 @@ class LayoutError(Exception):
     pass
 
 
+def touches(first, second):
+    """Two spans that overlap or meet."""
+    return first[0] <= second[1] and second[0] <= first[1]
+
+
+def abut(first, second):
+    """Two boxes that overlap or share a length of edge, not just a corner."""
+    across = min(first.dx1, second.dx1) - max(first.dx0, second.dx0)
+    along = min(first.y1, second.y1) - max(first.y0, second.y0)
+    return across >= 0 and along >= 0 and (across > 0 or along > 0)
+
+
+def union_area(rects):
+    """Area covered by boxes, each counted once."""
+    xs = sorted({edge for rect in rects for edge in (rect.dx0, rect.dx1)})
+    total = 0
+    for x0, x1 in zip(xs, xs[1:]):
+        spans = sorted((rect.y0, rect.y1) for rect in rects if rect.dx0 <= x0 and rect.dx1 >= x1)
+        covered, top = 0, None
+        for y0, y1 in spans:
+            if top is None or y0 > top:
+                covered += y1 - y0
+                top = y1
+            elif y1 > top:
+                covered += y1 - top
+                top = y1
+        total += covered * (x1 - x0)
+    return total
+
+
 @dataclass
 class Island:
     row: str
@@ -70,7 +100,15 @@ class Placement:
         width = self.size(device, "W", device.w)
         if width % device.ng:
             self.fail(f"{device.name} W of {device.w} um does not split into {device.ng} fingers on the grid")
-        return width // device.ng, self.size(device, "L", device.l)
+        length = self.size(device, "L", device.l)
+
+        # a finger's Activ is W / ng tall and its poly L wide
+        if width // device.ng < self.row.rule("Act.a"):
+            self.fail(f"{device.name} finger of {self.row.um(width // device.ng)} um is narrower than "
+                      f"Act.a ({self.row.rules['Act.a']} um)")
+        if length < self.row.rule("Gat.a"):
+            self.fail(f"{device.name} L of {device.l} um is shorter than Gat.a ({self.row.rules['Gat.a']} um)")
+        return width // device.ng, length
 
     def islands(self, row):
         islands, current = [], []
@@ -186,8 +224,14 @@ class Placement:
         for name in ROWS:
             if not self.heights[name]:
                 self.fail(f"no {name} devices")
+        self.spans()
         self.n_top = row.n_band_bottom + max(self.heights["n"].values())
         self.p_bottom = row.p_band_top - max(self.heights["p"].values())
+        self.settle_rows()
+
+    def place_rows(self):
+        """Activ of both rows and every level, from the rows' gap edges."""
+        sizes, row = self.sizes, self.row
         self.activ_y = {
             "n": {index: (self.n_top - height, self.n_top) for index, height in self.heights["n"].items()},
             "p": {index: (self.p_bottom, self.p_bottom + height) for index, height in self.heights["p"].items()},
@@ -197,8 +241,6 @@ class Placement:
         keep = max(sizes.contact_to_activ, sizes.poly_to_activ + sizes.poly_enclosure)
         low = self.n_top + keep
         high = self.p_bottom - keep - sizes.contact
-        if high < low:
-            self.fail("the gap between the rows holds no gate contact")
         middle = (low + high) // 2
         self.contact_levels = {
             "low": (low, low + sizes.contact),
@@ -214,6 +256,31 @@ class Placement:
                        for level, span in self.contact_levels.items()}
         self.levels["p_edge"] = (row.height - row.rail_half - beside - metal, row.height - row.rail_half - beside)
         self.levels["n_edge"] = (row.rail_half + beside, row.rail_half + beside + metal)
+
+    def settle_rows(self):
+        """Move each row toward the gap until every contact column holds a contact.
+
+        Bridges and the strap floor and ceiling sit at fixed heights beside the
+        rails, so a band edge moved toward its rail (by a lower pSD.j, say) can
+        shrink a window they bound below one contact.
+        """
+        for _ in range(self.row.height):
+            self.place_rows()
+            if self.contact_levels["high"][0] < self.contact_levels["low"][0]:
+                self.fail("the gap between the rows holds no gate contact")
+            short = {name: 0 for name in ROWS}
+            for name in ROWS:
+                for index in self.nets[name]:
+                    if self.item(index, name).kind != "contact":
+                        continue
+                    y0, y1, held = self.contact_bounds(index, name)
+                    if held:
+                        short[name] = max(short[name], self.sizes.contact - (y1 - y0))
+            if not any(steps > 0 for steps in short.values()):
+                return
+            self.n_top += max(short["n"], 0)
+            self.p_bottom -= max(short["p"], 0)
+        self.fail("the rows' contact windows do not settle")
 
     # ==========================================================================
     # Routing intent by column
@@ -283,12 +350,14 @@ class Placement:
             self.jumper_span[(net, level, devices)] = anchors
 
     def jumper_anchors(self, net, level, devices, gate_contacts):
-        """Columns where a Metal2 line takes a Via1: contacts, gate contacts and runs at its level."""
+        """Columns where a Metal2 line takes a Via1: contacts, gate contacts, runs and lone pins at its level."""
         if devices is None:
             columns = {index for index, row in self.contacts_of(net) if level in REACH[row]}
             columns |= {index for index, _, gate, at in gate_contacts if gate == net and at == level}
         else:
             columns = self.device_columns(net, level, devices, gate_contacts)
+        if not any((wire_net, wire_level) == (net, level) for wire_net, wire_level, _ in self.cell.wires):
+            columns |= {index for index, placed in enumerate(self.placed) if placed.column.pin == (net, level)}
         return sorted(columns | self.runs_to(net, level, devices))
 
     def runs_to(self, net, level, devices):
@@ -334,15 +403,12 @@ class Placement:
     # Column shapes
     # ==========================================================================
 
-    def contact_window(self, index, row):
+    def contact_bounds(self, index, row):
+        """Contact window of a diffusion column, and whether a bound fixed beside the rail cuts it."""
         sizes = self.sizes
         y0, y1 = self.activ_y[row][index]
         y0, y1 = y0 + sizes.activ_enclosure, y1 - sizes.activ_enclosure
         keep = sizes.metal_space + sizes.metal_end
-        if row == "p" and self.crossing(index, row, "p_edge"):
-            y1 = min(y1, self.levels["p_edge"][0] - keep)
-        if row == "n" and self.crossing(index, row, "n_edge"):
-            y0 = max(y0, self.levels["n_edge"][1] + keep)
         for level in GAP:
             if self.crossing(index, row, level):
                 if row == "p":
@@ -350,13 +416,23 @@ class Placement:
                 else:
                     y1 = min(y1, self.levels[level][0] - keep)
         net = self.nets[row][index]
-        if row == "p" and net != "VDD":
-            y1 = min(y1, self.row.p_strap_ceiling - sizes.metal_end)
-        if row == "n" and net != "VSS":
-            y0 = max(y0, self.row.n_strap_floor + sizes.metal_end)
+        if row == "p":
+            rail_side = [self.row.p_strap_ceiling - sizes.metal_end] if net != "VDD" else []
+            if self.crossing(index, row, "p_edge"):
+                rail_side.append(self.levels["p_edge"][0] - keep)
+            bound = min(rail_side, default=y1)
+            return y0, min(y1, bound), bound < y1
+        rail_side = [self.row.n_strap_floor + sizes.metal_end] if net != "VSS" else []
+        if self.crossing(index, row, "n_edge"):
+            rail_side.append(self.levels["n_edge"][1] + keep)
+        bound = max(rail_side, default=y0)
+        return max(y0, bound), y1, bound > y0
+
+    def contact_window(self, index, row):
+        y0, y1, _ = self.contact_bounds(index, row)
         rows = self.sizes.contact_rows(y0, y1, "high" if row == "p" else "low")
         if not rows:
-            self.fail(f"{row} diffusion of {net} in column {index} has no room for a contact")
+            self.fail(f"{row} diffusion of {self.nets[row][index]} in column {index} has no room for a contact")
         return rows
 
     def strap(self, index, row, rows):
@@ -453,11 +529,20 @@ class Placement:
         if level not in self.levels:
             self.fail(f"pin {net} at unknown level {level!r}")
         y0, y1 = self.levels[level]
+        rects = []
+
+        # a pin that no wire reaches takes its Metal2 line's Via1 in the landing
+        if any(index in anchors for (jumper_net, _, _), anchors in self.jumper_span.items() if jumper_net == net):
+            sizes = self.sizes
+            low = (y0 + y1) // 2 - sizes.via // 2
+            y0, y1 = min(y0, low - sizes.via_side), max(y1, low + sizes.via + sizes.via_side)
+            left, right = centred(sizes.via)
+            rects.append(Rect("Via1", left, low, right, low + sizes.via, net))
         left, right = centred(self.landing_width(y1 - y0))
-        return [Rect("Metal1", left, y0, right, y1, net)]
+        return [Rect("Metal1", left, y0, right, y1, net)] + rects
 
     def landing_width(self, height):
-        """As tall as its wire, wide enough for Via1 and the Metal1 area rule."""
+        """Wide enough for Via1 with its end enclosure, and for the Metal1 area rule."""
         area = self.row.rules["M1.d"] / self.row.grid ** 2
         return max(self.sizes.landing, math.ceil(area / height - 1e-9))
 
@@ -477,7 +562,7 @@ class Placement:
                     if first.net == second.net and wide and 0 < gap < space:
                         self.fail(f"{layer} of {first.net} leaves a notch in column {index}")
 
-    def via_rects(self, index):
+    def via_rects(self, index, others=()):
         """Metal1 landing and Via1 of every Metal2 line that stops at this column."""
         sizes = self.sizes
         rects = []
@@ -488,19 +573,50 @@ class Placement:
             middle = (y0 + y1) // 2
             left, right = centred(sizes.via + 2 * sizes.via_side)
             low = middle - (sizes.via + 2 * sizes.via_end) // 2
-            rects.append(Rect("Metal1", left, min(y0, low), right, max(y1, low + sizes.via + 2 * sizes.via_end), net))
+            landing = Rect("Metal1", left, min(y0, low), right, max(y1, low + sizes.via + 2 * sizes.via_end), net)
+            rects.append(self.hold_area(index, landing, others))
             low = middle - sizes.via // 2
             left, right = centred(sizes.via)
             rects.append(Rect("Via1", left, low, right, low + sizes.via, net))
         return rects
 
+    def hold_area(self, index, landing, others):
+        """Widen a landing that no wire joins until its Metal1 in the column holds M1.d."""
+        area = self.row.rules["M1.d"] / self.row.grid ** 2
+        own = [rect for rect in others if rect.layer == "Metal1" and rect.net == landing.net]
+        wires = [self.levels[level] for (net, level, _), (first, last) in self.wire_span.items()
+                 if net == landing.net and first <= index <= last]
+        for _ in range(math.ceil(area / (landing.y1 - landing.y0))):
+            joined = self.touching(landing, own)
+            if any(touches((low, high), (rect.y0, rect.y1)) for low, high in wires for rect in joined):
+                return landing
+            if union_area(joined) >= area - 1e-9:
+                return landing
+            left, right = centred(landing.dx1 - landing.dx0 + 1)
+            landing = replace(landing, dx0=left, dx1=right)
+        return landing
+
+    @staticmethod
+    def touching(first, others):
+        """first and every shape joined to it through shapes that share an edge."""
+        joined, rest = [first], list(others)
+        grown = True
+        while grown:
+            grown = False
+            for rect in list(rest):
+                if any(abut(rect, member) for member in joined):
+                    joined.append(rect)
+                    rest.remove(rect)
+                    grown = True
+        return joined
+
     def shapes(self):
-        self.spans()
         for index, placed in enumerate(self.placed):
             if placed.column.pin:
                 placed.rects = self.pin_rects(index)
             else:
-                placed.rects = self.diffusion_rects(index) + self.finger_rects(index) + self.via_rects(index)
+                rects = self.diffusion_rects(index) + self.finger_rects(index)
+                placed.rects = rects + self.via_rects(index, rects)
             self.check_column(index, placed.rects)
 
     # ==========================================================================

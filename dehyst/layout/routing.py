@@ -97,9 +97,17 @@ class Routing:
                             partner.at == item.reach and placement.gate_net(index, other) == net:
                         join(("finger", index, row), ("finger", index, other))
 
+        pins = {}
+        for index, placed in enumerate(placement.placed):
+            if placed.column.pin:
+                pins[("pin", index)] = placed.column.pin
+                find(("pin", index))
+
         for (net, level, _), (first, last) in placement.wire_span.items():
             anchor = ("wire", net, level, first)
             for index in range(first, last + 1):
+                if placement.placed[index].column.pin == (net, level):
+                    join(("pin", index), anchor)
                 for row in ROWS:
                     item = placement.item(index, row)
                     if item is None or item.kind == "bare":
@@ -117,6 +125,8 @@ class Routing:
         for (net, level, _), anchors in placement.jumper_span.items():
             anchor = ("metal2", net, level)
             for index in anchors:
+                if placement.placed[index].column.pin == (net, level):
+                    join(("pin", index), anchor)
                 for row in ROWS:
                     item = placement.item(index, row)
                     if item is None or item.kind == "bare":
@@ -138,6 +148,9 @@ class Routing:
         for port in self.cell.ports:
             if port not in members:
                 self.fail(f"port {port} is on no device")
+        for node, (net, level) in sorted(pins.items()):
+            if net in members and find(node) != find(members[net][0]):
+                self.fail(f"pin {net} at {level} meets no wire or Metal2 line of its net")
 
     # ==========================================================================
     # Shapes

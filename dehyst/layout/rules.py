@@ -24,9 +24,9 @@ class RuleError(Exception):
 # name in the layout rules         meaning
 RULES = {
     "grid":   "manufacturing grid",
-    "Act.a":  "Activ width",
+    "Act.a":  "Activ width",                        # held: narrower finger refused
     "Act.b":  "Activ space",
-    "Gat.a":  "GatPoly width",
+    "Gat.a":  "GatPoly width",                      # held: shorter finger refused
     "Gat.b":  "GatPoly space",
     "Gat.c":  "GatPoly extension over Activ",
     "Gat.d":  "GatPoly space to Activ",
@@ -52,9 +52,9 @@ RULES = {
     "Mn.c":   "Metal2 enclosure of Via1",
     "Mn.d":   "Metal2 area",
     "M2.c1":  "Metal2 end enclosure of Via1",
-    "Gat.e":  "GatPoly area",
-    "Cnt.g1": "pSD space to Cont on n+ Activ",
-    "Cnt.g2": "pSD overlap of Cont on p+ Activ",
+    "Gat.e":  "GatPoly area",                       # not read, measured per cell
+    "Cnt.g1": "pSD space to Cont on n+ Activ",      # not read, measured per cell
+    "Cnt.g2": "pSD overlap of Cont on p+ Activ",    # not read, measured per cell
     "pSD.c":  "pSD enclosure of p+ Activ in NWell",
     "pSD.i":  "pSD enclosure of PFET gate",
     "pSD.j":  "pSD space to NFET gate",
