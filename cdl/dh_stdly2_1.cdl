@@ -16,8 +16,8 @@ MN3 VDD n1 nmid1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * output Schmitt stage
 MP4 pmid2 n1 VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
 MP5 X n1 pmid2 VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
-MP6 VSS X pmid2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP6 VSS X pmid2 VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
 MN4 nmid2 n1 VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
 MN5 X n1 nmid2 VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
-MN6 VDD X nmid2 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN6 VDD X nmid2 VSS sg13_lv_nmos m=1 w=450.00n l=130.00n ng=1
 .ENDS

@@ -44,7 +44,7 @@ its devices.
    Stage   Stack P             Stack N             Feedback P, N
    ======  ==================  ==================  ==========================
    1       1.12 / 0.25         0.39 / 0.13         1.12 / 0.13, 0.74 / 0.13
-   2       2.24 / 0.13, ng 2   1.48 / 0.13, ng 2   0.30 / 0.13, 0.30 / 0.13
+   2       2.24 / 0.13, ng 2   1.48 / 0.13, ng 2   0.90 / 0.13, 0.45 / 0.13
    ======  ==================  ==================  ==========================
 
 2.1 Sizing
@@ -57,22 +57,73 @@ rise delay, and its wide feedback devices make the stack fight the feedback
 before n1 moves, which adds to both delays at little cost in slew. Its P
 length (0.25 um) balances the fall against the rise, and its N width
 (0.39 um) sets the rise. The second stage drives X through two-device stacks,
-so each stack device has two fingers at the band's full width. Its feedback
-devices stay at the 0.30 um that one contact needs, because a wider feedback
-gate only loads X. The second stage's own hysteresis is therefore small
-against the first stage's: swept from n1, it reads a width of 128.0 mV and a
-margin of 44.5 mV at tt, and 118.0 mV and 39.5 mV at ss, which sets the
-cell's least margin.
+so each stack device has two fingers at the band's full width.
 
-The sizes were found on the schematic with scratch decks at tt, which are not
-kept. A scan of about 1,100 sizings gave the sensitivities below, and the
-extracted netlist then moved the P length from 0.235 to 0.25 um and the N
-width from 0.41 to 0.39 um.
+The first-stage sizes were found on the schematic with scratch decks at tt,
+which are not kept. A scan of about 1,100 sizings gave the sensitivities
+below, and the extracted netlist then moved the P length from 0.235 to
+0.25 um and the N width from 0.41 to 0.39 um.
 
 - 0.01 um more first-stage P length adds about 16 ps to the fall delay and
   4 ps to the rise delay.
 - 0.02 um less first-stage N width adds about 17 ps to the rise delay and
   1.3 ps to the rise slew.
+
+The second stage sets the cell's least hysteresis margin, which is read with
+n1 forced from a source. P6 against P4 sets its V_HL, and N6 against N4 its
+V_LH. Both thresholds move towards mid-rail at 125 C, V_HL furthest at sf and
+V_LH furthest at fs. With feedback devices of 0.30 um, V_HL crossed mid-rail
+by 5.5 mV at sf, 1.08 V and 125 C. P6 is now 0.90 um, and N6 0.45 um, which
+brings the least margins at sf and fs to within 2 mV of each other. Against
+the 0.30 um devices, the wider pair adds 14.1 ps to the rise delay, 8.2 ps to
+the fall delay, 1.9 ps to the rise slew and 1.5 ps to the fall slew. Wider
+devices were tried on a copy of the extracted netlist, where a further
+0.1 um on P6 gained 6 mV of margin at sf.
+
+The figures below are from scratch runs on 2026-12-20 on the extracted cell.
+Table 2.1 gives the timing at the grid point, from
+``python3 -m dehyst.sim.characterise --cells dh_stdly2_1 --corners tt``.
+
+.. table:: Table 2.1. Timing of dh_stdly2_1 at the Verilog grid point, tt, in ps.
+
+   ==================  ===========  =====================================
+   Figure              dh_stdly2_1  Limit
+   ==================  ===========  =====================================
+   cell_rise           462.6        417.2 to 510.0
+   cell_fall           491.4        432.2 to 528.2
+   mean of the two     477.0        448.3 to 495.5
+   rise_transition     130.9        at most 135.1
+   fall_transition     115.8        at most 119.9
+   ==================  ===========  =====================================
+
+Table 2.2 gives the least margin over the supply and temperature box (1.08 and
+1.32 V, -40 and 125 C) at each process corner, from
+``signoff sim signoff/dehyst.toml hyst_dh_stdly2_1 --corner CORNER -j 3``.
+Every least value comes from the sweep of n1.
+
+.. table:: Table 2.2. Least hysteresis margin of dh_stdly2_1 over the box.
+
+   ======  ===========  ==============  ===========
+   Corner  Margin (mV)  Point           Threshold
+   ======  ===========  ==============  ===========
+   tt      79.5         1.08 V, 125 C   V_HL
+   ss      93.5         1.32 V, 125 C   V_LH
+   ff      65.5         1.08 V, 125 C   V_HL
+   sf      54.5         1.08 V, 125 C   V_HL
+   fs      56.5         1.32 V, 125 C   V_LH
+   ======  ===========  ==============  ===========
+
+Table 2.3 gives the least margin and width over 30 mismatch samples, from the
+same command with ``--samples 30``.
+
+.. table:: Table 2.3. Least figures of dh_stdly2_1 over 30 mismatch samples.
+
+   ===================  ===========  ==========
+   Corner               Margin (mV)  Width (mV)
+   ===================  ===========  ==========
+   tt, 1.20 V, 25 C     91.5         200.0
+   ss, 1.08 V, 125 C    84.5         179.0
+   ===================  ===========  ==========
 
 2.2 Layout
 ----------
@@ -83,10 +134,11 @@ other. The order of each row is a single path through its devices
 (VSS, P6, pmid2, P5, X, P5, pmid2, P4, VDD, P4, pmid2 in the P row). pmid2 and
 nmid2 cross the output column as bridges along the band edges, and the rail
 columns as wires in the gap. All n1 fingers share one poly bar, which also
-reaches the first stage's feedback fingers. The first stage follows with its
-feedback islands staggered as in dh_stbuf_1. The cell takes 15 sites, against
-9 for sg13g2_dlygate4sd3_1, because the second stage has four two-finger stack
-devices and each stage has its own feedback islands.
+reaches the first stage's feedback fingers. P6 and N6 grow from the gap
+towards their rails, so their width does not move any column. The first stage
+follows with its feedback islands staggered as in dh_stbuf_1. The cell takes
+15 sites, against 9 for sg13g2_dlygate4sd3_1, because the second stage has
+four two-finger stack devices and each stage has its own feedback islands.
 
 
 3. dh_stnand2_1

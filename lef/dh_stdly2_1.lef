@@ -35,7 +35,7 @@ MACRO dh_stdly2_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 7.2 4 ;
-        RECT 0.175 0.94 0.335 3.56 ;
+        RECT 0.175 0.79 0.335 3.56 ;
         RECT 2.865 2.34 3.025 3.56 ;
         RECT 3.715 0.5 3.875 3.56 ;
         RECT 6.475 2.34 6.635 3.56 ;
@@ -48,7 +48,7 @@ MACRO dh_stdly2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 7.2 0.22 ;
-        RECT 0.515 0.22 0.675 2.46 ;
+        RECT 0.515 0.22 0.675 3.06 ;
         RECT 2.61 0.22 2.77 1.1 ;
         RECT 4.055 0.22 4.215 3.28 ;
         RECT 6.475 0.22 6.635 1.11 ;

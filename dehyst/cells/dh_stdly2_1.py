@@ -23,10 +23,12 @@ cell.nmos("N3", "VDD", "n1", "nmid1", w=0.74, l=0.13)
 # output stage, n1 to X, two fingers in each stack device
 cell.pmos("P4", "pmid2", "n1", "VDD", w=2.24, l=0.13, ng=2)
 cell.pmos("P5", "X", "n1", "pmid2", w=2.24, l=0.13, ng=2)
-cell.pmos("P6", "VSS", "X", "pmid2", w=0.30, l=0.13)
 cell.nmos("N4", "nmid2", "n1", "VSS", w=1.48, l=0.13, ng=2)
 cell.nmos("N5", "X", "n1", "nmid2", w=1.48, l=0.13, ng=2)
-cell.nmos("N6", "VDD", "X", "nmid2", w=0.30, l=0.13)
+
+# feedback widths set the margin at sf and fs, 125 C
+cell.pmos("P6", "VSS", "X", "pmid2", w=0.90, l=0.13)
+cell.nmos("N6", "VDD", "X", "nmid2", w=0.45, l=0.13)
 
 # ==============================================================================
 # Stick order
