@@ -17,5 +17,5 @@ MPA1 pmid A VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MPB1 pmid B VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MPA2 Y A pmid VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MPB2 Y B pmid VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
-MP3 VSS Y pmid VDD sg13_lv_pmos m=1 w=550.00n l=130.00n ng=1
+MP3 VSS Y pmid VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 .ENDS

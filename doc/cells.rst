@@ -108,7 +108,7 @@ VSS while Y is low. Table 3 gives its devices.
    N3        0.42 / 0.13   VDD to nmid, gate Y
    PA1, PB1  0.84 / 0.13   VDD to pmid
    PA2, PB2  0.84 / 0.13   pmid to Y
-   P3        0.55 / 0.13   VSS to pmid, gate Y
+   P3        0.84 / 0.13   VSS to pmid, gate Y
    ========  ============  ===================================
 
 3.1 Sizing
@@ -116,15 +116,39 @@ VSS while Y is low. Table 3 gives its devices.
 
 The sweep with A and B tied sets the feedback sizes. Both P pairs then turn on
 together and fight P3, which raises V_HL towards mid-rail, while either input
-alone leaves one P device of each pair against P3. The feedback devices keep
-the widths of the buffer's stage, and the stack and pair devices are narrower
-than the buffer's, which gives P3 and N3 more weight. In the schematic probe
-of the design review (Table 6) the start widths of 1.12 and 0.74 um gave a
-tied margin of 58.5 mV at tt. The narrower widths were chosen for the layout
-(Section 3.2). In the sign-off run of the clean-clone CI run of commit
-d9653e4 the extracted cell keeps a tied margin of 79.5 mV at tt and 65.5 mV
-at ss. The cost is drive: the N stack has four devices in series, so the
-output is slower than sg13g2_nand2_1's (README, Table 3).
+alone leaves one P device of each pair against P3. V_HL does not depend on N3,
+and it comes closest to mid-rail in the hot corners with a fast P (ff and sf
+at 125 C). P3 therefore takes the full 0.84 um of the P band. V_LH has ample
+room, so N3 keeps the buffer's 0.42 um. The stack and pair devices are
+narrower than the buffer's (Section 3.2), which gives the feedback devices
+more weight.
+
+The figures below come from scratch runs on 2026-12-20 of ``signoff sim
+signoff/dehyst.toml hyst_dh_stnand2_1`` on the extracted netlist, with
+``--corner`` set to each process corner and ``--samples 30`` at tt and ss.
+Over the box of 1.08 and 1.32 V and -40 and 125 C, the least margin of every
+corner is that of V_HL in the tied sweep at 1.08 V and 125 C:
+
+- tt 67.5 mV, ss 86.5 mV and fs 93.5 mV.
+- ff 46.5 mV, and 51.5 mV at 1.32 V, 125 C.
+- sf 42.5 mV, and 52.5 mV at 1.32 V, 125 C.
+
+With the buffer's P3 of 0.55 um, a scratch run of the same day over the same
+box gave 11.5 mV at ff, 1.32 V, 125 C and 16.5 mV at sf, 1.08 V, 125 C.
+
+V_LH stays at least 111.5 mV above mid-rail, least with A alone at fs, 1.08 V,
+125 C. Over 30 mismatch samples the least margin is 99.5 mV at tt and 78.5 mV
+at ss, with a sigma of 3.9 and 4.1 mV, and the least width is 305 mV at tt and
+262 mV at ss. At sf, 1.08 V, 125 C (``--at vdd=1.08 --at temp=125``) the
+least margin over 30 samples is 35.5 mV.
+
+The cost is drive. The N stack has four devices in series, so the output is
+slower than sg13g2_nand2_1's (README, Table 3), and P3 fights the P pairs
+while Y rises. At the Verilog grid point (input slew 0.0966 ns, load
+0.0234 pF, tt) the delays are 328.0 ps rising and 382.9 ps falling from A,
+and 321.9 ps and 382.3 ps from B, against 312.4, 380.8, 305.8 and 380.1 ps
+with P3 at 0.55 um (``python3 -m dehyst.sim.characterise --cells
+dh_stnand2_1 --corners tt``, scratch runs on 2026-12-20).
 
 3.2 Layout
 ----------
@@ -136,9 +160,9 @@ the middle of the chain, and pmid must pass the VDD column there in the gap,
 so three wires run side by side in the gap. With the present template that
 needs the P and N bands to be at most 1.50 um tall together, which sets the
 widths of 0.84 and 0.66 um. P3 continues the P chain from its last pmid
-column, and only the N row breaks there, so N3's island starts under P3 and
-P3's VSS strap passes over N3's finger. The cell takes 8 sites, with 10 nm to
-spare.
+column at the same width, and only the N row breaks there, so N3's island
+starts under P3 and P3's VSS strap passes over N3's finger. The cell takes
+8 sites, with 10 nm to spare.
 
 
 4. dh_pdly2_1

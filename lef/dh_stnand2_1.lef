@@ -55,7 +55,7 @@ MACRO dh_stnand2_1
       LAYER Metal1 ;
         RECT 0 -0.22 3.84 0.22 ;
         RECT 0.18 0.22 0.34 1.1 ;
-        RECT 3.155 0.22 3.315 2.99 ;
+        RECT 3.155 0.22 3.315 3.28 ;
     END
   END VSS
   OBS

@@ -23,12 +23,13 @@ cell.nmos("NA2", "n2", "A", "nmid", w=0.66, l=0.13)
 cell.nmos("NB2", "Y", "B", "n2", w=0.66, l=0.13)
 cell.nmos("N3", "VDD", "Y", "nmid", w=0.42, l=0.13)
 
-# P pairs, VDD to pmid and pmid to Y
+# P pairs, VDD to pmid and pmid to Y. P3 fills the P band because it alone
+# sets V_HL with A and B tied, the least margin at the hot corners.
 cell.pmos("PA1", "pmid", "A", "VDD", w=0.84, l=0.13)
 cell.pmos("PB1", "pmid", "B", "VDD", w=0.84, l=0.13)
 cell.pmos("PA2", "Y", "A", "pmid", w=0.84, l=0.13)
 cell.pmos("PB2", "Y", "B", "pmid", w=0.84, l=0.13)
-cell.pmos("P3", "VSS", "Y", "pmid", w=0.55, l=0.13)
+cell.pmos("P3", "VSS", "Y", "pmid", w=0.84, l=0.13)
 
 # ==============================================================================
 # Stick order
