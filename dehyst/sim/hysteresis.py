@@ -20,8 +20,9 @@ START_BAND = 0.1                # share of VDD a settled output may sit from its
 # Newton iterations a sweep point may take. At the output's snap the previous
 # point lies on a branch that has just vanished, and ngspice's 50 are too few
 # to reach the other one at some corners, so it falls back to stepping
-# methods that fail there and ends on a transient operating point.
-ITERATIONS = 1000
+# methods that fail there and ends on a transient operating point. 1000 still
+# failed on a variant of dh_stdly2_1 (P6 0.80 um) at fs, 1.08 V, -40 C.
+ITERATIONS = 3000
 
 
 class HysteresisError(Exception):
