@@ -10,8 +10,8 @@ module dh_stdly2_1 (X, A);
 
     // cell_rise and cell_fall at 0.0966 ns input slew and 0.0234 pF load
     specify
-        (posedge A => (X : A)) = (0.449, 0.483);
-        (negedge A => (X : A)) = (0.449, 0.483);
+        (posedge A => (X : A)) = (0.463, 0.491);
+        (negedge A => (X : A)) = (0.463, 0.491);
     endspecify
 
 endmodule
