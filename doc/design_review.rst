@@ -14,8 +14,10 @@ generator, dh_stbuf_1 through layout and sign-off, with F3) and step 2
 (characterisation, Liberty, Verilog and the hysteresis testbench of
 dh_stbuf_1, with F1) are built, and so is step 3 (the generator in parts
 with the kit's drawing techniques, dh_stbuf_1 in 8 sites, dh_stdly2_1, and
-dh_pdly2_1 and dh_stnand2_1 with F2). Step 4 adds the hold-fix block and the
-fast corner, step 5 the injection
+dh_pdly2_1 and dh_stnand2_1 with F2). The margin rows then gained the
+kit's process corners over the supply and temperature box and under mismatch,
+and the cells were repaired to hold them (Sections 7 and 8). Step 4 adds the
+hold-fix block and the fast corner, step 5 the injection
 testbench with F4 and the datasheets, step 6 the theory and IPDR studies with
 dh_adjbuf_1, and step 7 the second-release cells.
 
@@ -305,7 +307,7 @@ and a fresh review of the changes filed the five findings of Table 3.
      - covered, step 2
 
 
-5. Review of the generator in parts
+4. Review of the generator in parts
 ===================================
 
 The generator was rebuilt in parts with the drawing techniques of the kit's
@@ -433,7 +435,7 @@ probed seven of them with small layouts in the kit's DRC deck.
      - open, step 8
 
 
-6. Review of the changes for dh_pdly2_1 and dh_stnand2_1
+5. Review of the changes for dh_pdly2_1 and dh_stnand2_1
 ========================================================
 
 dh_pdly2_1 needed three new drawing techniques: Metal2 lines with Via1
@@ -513,7 +515,7 @@ to put their end enclosure above and below.
      - covered, step 3
 
 
-7. Probe results
+6. Probe results
 ================
 
 Table 6 gives the thresholds from doc/probes/stnand2_tied.sp and
@@ -550,3 +552,171 @@ The case's own square-law estimate for the NAND2 at P3 = 0.15 um gave margins
 of 51 mV with one input and 4 mV with both, so the probe agrees with it in
 sense and order. At the start widths the least margin with tied inputs is
 58.5 mV (NAND2) at tt.
+
+
+7. Review of the changes after the first release
+================================================
+
+After the first-release cells were built, the specification gained the
+margin over the process, supply and temperature box (R6.7), mismatch (R6.8),
+the critical charge against the kit reference (R6.9) and the injection
+self-test (R6.10), and the locked limits gained the corners ff, sf and fs, a
+20-point box on every margin row, 30-sample mismatch rows and the injection
+rows. A fresh review of these changes filed the five findings of Table 7.
+
+.. list-table:: Table 7. Findings DR17 to DR21.
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - DR17
+     - blocking
+     - The locked limits file was still the old one, so copying it changed
+       nothing and the new rows never reached CI.
+     - The new limits were locked first. The project's copy then differed
+       until it was copied.
+     - the lock check of every signoff run in the work tree (a clone with no
+       ../shared beside it reads not applicable)
+     - covered (``signoff lock`` passed on the new 805-line file on
+       2026-12-20)
+   * - DR18
+     - high
+     - At fs, 1.08 V, -40 C the down sweep failed at the snap of the output,
+       where dynamic gmin, true gmin and source stepping all fail and ngspice
+       ends on its transient operating point, which the runner refuses. The
+       error rows hid dh_stdly2_1's real -5.5 mV at sf, 1.08 V, 125 C.
+     - Every sweep point may take 3000 Newton iterations (ngspice's itl2,
+       default 50), which carries Newton across the snap. The refusal of a
+       transient operating point stays. The refused deck is kept as
+       tests/cases/snap_fs_dh_stbuf_1.sp.
+     - tests/test_hysteresis.py (the kept deck is still refused with
+       ngspice's default, and the bench's deck gives thresholds within
+       2 mV of a 128 us ramp, +1.1 and -1.1 mV in a scratch run on
+       2026-12-20), and every margin row at
+       all 20 points in the clean-clone CI run of commit 3c48e5a
+     - covered
+   * - DR19
+     - high
+     - At ss only the input of the output stage was to be hit. In
+       dh_stdly2_1 that is n1, which feeds a Schmitt input, while the weak
+       node is pmid2, and in dh_stnand2_1 the output stage's inputs are
+       ports, so no node is hit.
+     - Every internal node of the cell is hit at tt and ss. Reduced node
+       sets serve only the comparison circuits.
+     - the qcrit rows at ss
+     - open, injection testbench (step 5), on signoff/pending
+   * - DR20
+     - medium
+     - dh_stinv_1's reference sg13g2_inv_1 has no internal node, so its
+       least internal charge is a minimum over nothing.
+     - Where the reference has no internal node, the outputs of both are hit
+       as well, under the same load. The equal-delay chain has at least three
+       stages for an inverting cell and two for a non-inverting one.
+     - the qcrit and chain rows of dh_stinv_1
+     - open, dh_stinv_1 is not drawn (step 9)
+   * - DR21
+     - high
+     - Hitting every node of a 16-inverter chain gave 552 transients for
+       dh_stdly2_1 at tt, and about 6,900 for twelve cells, on top of the
+       hysteresis rows.
+     - The chain is hit only at its last internal node, the kit reference at
+       each internal node, and each bisection runs in one ngspice process.
+     - the injection stage time in CI
+     - open, injection testbench (step 5)
+
+
+8. Corner, mismatch and rule-draw findings
+==========================================
+
+A probe of the extracted first-release cells over the box, and a draw that
+lowered 12 rule-table keys one grid step each on all four cells, filed the
+six findings of Table 8. The figures of the fixes are from the sign-off run
+of the clean-clone CI run of commit 3c48e5a (2026-12-20) unless the
+row says otherwise.
+
+.. list-table:: Table 8. Findings C1 to C6.
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - C1
+     - high
+     - dh_stdly2_1's second stage, swept from n1, read a margin of -5.5 mV
+       at sf, 1.08 V, 125 C, -4.6 mV at sf, 1.32 V, 125 C, and 10.4 and
+       15.4 mV at ff, 125 C. Its V_HL is set by P6 (0.30 um) against P4
+       (2.24 um).
+     - P6 widened to 0.90 um and N6 to 0.45 um, nothing else moved. The cell
+       keeps 15 sites, and its delays and slews stay in the window against
+       sg13g2_dlygate4sd3_1 (doc/cells.rst, Table 2.1).
+     - margin_dh_stdly2_1 at 20 points and margin_mismatch_dh_stdly2_1
+     - covered, least margin 54.5 mV at sf, 1.08 V, 125 C, and 84.5 mV over the mismatch samples
+   * - C2
+     - high
+     - dh_stnand2_1 with A and B tied read 11.5 mV at ff, 1.32 V, 125 C,
+       14.5 mV at sf, 1.32 V, 125 C, 16.5 mV at sf, 1.08 V, 125 C and
+       17.5 mV at ff, 1.08 V, 125 C. Both P pairs fight P3 (0.55 um).
+     - P3 widened to 0.84 um, the full P band. The cell keeps 8 sites, and
+       its rise delay grows by about 16 ps.
+     - margin_dh_stnand2_1 at 20 points and margin_mismatch_dh_stnand2_1
+     - covered, least margin 42.5 mV at sf, 1.08 V, 125 C, and 78.5 mV over the mismatch samples
+   * - C3
+     - high
+     - The bench stopped at fs, 1.08 V, -40 C on dh_stbuf_1 and dh_stdly2_1
+       and at fs, 1.32 V, -40 C on dh_pdly2_1, so those rows read "error".
+     - As DR18. A limit of 1000 iterations still failed on a variant of
+       dh_stdly2_1 with P6 at 0.80 um at fs, 1.08 V, -40 C, and 2000 passed,
+       so the limit is 3000. An iteration count carries no proof, so a point
+       that still fails stops the bench and its row reads "error".
+     - as DR18
+     - covered
+   * - C4
+     - medium
+     - M1.d lowered by one grid step changed no shape that the kit's area
+       check measures, because every pin landing of the four cells merges
+       into a wire of its own net.
+     - A pin with no wire of its net at its level takes a Via1 from the
+       net's Metal2 line, and a lone landing is sized to exactly M1.d. The
+       case gen_far_pin has two pin landings and a via landing that stand
+       alone. A lone Via1 landing on a gate contact had come out at
+       0.061 um2 and is now widened to M1.d.
+     - tests/test_layout.py and tests/test_generator_cases.py (each lone
+       landing's area equals M1.d within one grid step), and ``make cases``.
+       With M1.d lowered to 0.085 um2 the cases' DRC flagged gen_far_pin
+       three times (a scratch run of 2026-12-20).
+     - covered
+   * - C5
+     - medium
+     - pSD.j lowered by one grid step, which gives more room, stopped the
+       generator on dh_pdly2_1 ("n diffusion of n1 in column 5 has no room
+       for a contact"). The N row hangs from the band floor that pSD.j sets,
+       and the n1 column under the nmid1 bridge had room for exactly one
+       contact, so the row moved down while the contact floor stayed.
+     - After routing, each row moves back toward the gap by the shortfall of
+       any contact window that a bridge or a strap floor or ceiling cuts.
+       dh_pdly2_1 built with pSD.j one step lower equals its build with the
+       kit's value.
+     - tests/test_layout.py (every library cell builds with each of Gat.c,
+       Gat.d, pSD.c, pSD.i and pSD.j one step lower, and the row move just
+       at and past one contact's room), case gen_narrow_bridge
+     - covered
+   * - C6
+     - low
+     - No part of the generator read Act.a, Gat.a, Gat.e, Cnt.g1 or Cnt.g2.
+     - A finger narrower than Act.a or shorter than Gat.a stops the build.
+       Gat.e, Cnt.g1 and Cnt.g2 are measured on the GDS of every library
+       cell. The least room is 0.0871 um2 for Gat.e (dh_pdly2_1) and
+       0.01 um for Cnt.g1 and Cnt.g2, at the tap contacts. The kit DRC
+       checks Cnt.g1 and Cnt.g2 too, in its FEOL tables.
+     - tests/test_layout.py (each refusal at the limit and one step past),
+       tests/test_held_rules.py
+     - covered

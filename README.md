@@ -11,7 +11,7 @@ transient that does not pass the stage's upper or lower threshold is filtered.
 ## 1. Cells
 
 Table 1 lists the cells that are drawn. Areas are the lvs figures of the
-sign-off run in the clean-clone CI run of commit d9653e4 (2026-12-20).
+sign-off run in the clean-clone CI run of commit 3c48e5a (2026-12-20).
 
 | Cell         | Function     | Sites | Area (um2) | What a kit user would place for the same function      | Ratio |
 |--------------|--------------|-------|------------|--------------------------------------------------------|-------|
@@ -43,30 +43,48 @@ VDD) and with both tied. The input of each later Schmitt stage (n1 of
 dh_stdly2_1, m of dh_pdly2_1) is also forced from a source and swept, because
 the first stage's output switches rail to rail and hides the later stage's
 thresholds. Sign-off takes the least width and margin of a cell over all its
-sweeps.
+sweeps. Each sweep point may take 3000 Newton iterations, because at the
+output's snap the previous point lies on a branch that has just vanished, and
+with ngspice's default of 50 the sweep fell back to stepping methods that
+fail there (tests/cases/snap_fs_dh_stbuf_1.sp). A point that still fails
+stops the bench.
 
 | Cell         | Sweep      | Corner            | V_LH (mV) | V_HL (mV) | Width (mV) | Margin (mV) |
 |--------------|------------|-------------------|-----------|-----------|------------|-------------|
 | dh_stbuf_1   | A          | tt, 1.20 V, 25 C  | 740.5     | 479.5     | 261.0      | 120.5       |
 | dh_stbuf_1   | A          | ss, 1.08 V, 125 C | 665.5     | 437.5     | 228.0      | 102.5       |
 | dh_stdly2_1  | A          | tt                | 828.5     | 406.5     | 422.0      | 193.5       |
-| dh_stdly2_1  | n1 forced  | tt                | 683.5     | 555.5     | 128.0      | 44.5        |
+| dh_stdly2_1  | n1 forced  | tt                | 705.5     | 489.5     | 216.0      | 105.5       |
 | dh_stdly2_1  | A          | ss                | 752.5     | 394.5     | 358.0      | 145.5       |
-| dh_stdly2_1  | n1 forced  | ss                | 618.5     | 500.5     | 118.0      | 39.5        |
+| dh_stdly2_1  | n1 forced  | ss                | 637.5     | 444.5     | 193.0      | 95.5        |
 | dh_pdly2_1   | A, S = 0   | tt                | 742.5     | 478.5     | 264.0      | 121.5       |
 | dh_pdly2_1   | A, S = 1   | tt                | 742.5     | 478.5     | 264.0      | 121.5       |
 | dh_pdly2_1   | m forced, S = 1 | tt           | 742.5     | 478.5     | 264.0      | 121.5       |
 | dh_pdly2_1   | A, S = 0   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
 | dh_pdly2_1   | A, S = 1   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
 | dh_pdly2_1   | m forced, S = 1 | ss           | 666.5     | 437.5     | 229.0      | 102.5       |
-| dh_stnand2_1 | A          | tt                | 758.5     | 458.5     | 300.0      | 141.5       |
-| dh_stnand2_1 | B          | tt                | 761.5     | 459.5     | 302.0      | 140.5       |
-| dh_stnand2_1 | A, B tied  | tt                | 816.5     | 520.5     | 296.0      | 79.5        |
-| dh_stnand2_1 | A          | ss                | 681.5     | 420.5     | 261.0      | 119.5       |
-| dh_stnand2_1 | B          | ss                | 680.5     | 420.5     | 260.0      | 119.5       |
-| dh_stnand2_1 | A, B tied  | ss                | 736.5     | 474.5     | 262.0      | 65.5        |
+| dh_stnand2_1 | A          | tt                | 758.5     | 432.5     | 326.0      | 158.5       |
+| dh_stnand2_1 | B          | tt                | 761.5     | 432.5     | 329.0      | 161.5       |
+| dh_stnand2_1 | A, B tied  | tt                | 816.5     | 493.5     | 323.0      | 106.5       |
+| dh_stnand2_1 | A          | ss                | 681.5     | 399.5     | 282.0      | 140.5       |
+| dh_stnand2_1 | B          | ss                | 680.5     | 399.5     | 281.0      | 140.5       |
+| dh_stnand2_1 | A, B tied  | ss                | 736.5     | 453.5     | 283.0      | 86.5        |
 
-Table 3 compares the delays at the Verilog grid point (input slew 0.0966 ns,
+The margin must also hold at every process corner of the kit's models (tt,
+ss, ff, sf and fs) at 1.08 and 1.32 V and at -40 and 125 C, 20 points a
+cell, and in 30 mismatch samples at tt and at ss, where the width must also
+stay at 40 mV or more at tt. Table 3 gives the least figures of each cell
+from the same sign-off run. Every cell comes closest to mid-rail at sf,
+1.08 V, 125 C, always on V_HL.
+
+| Cell         | Least margin over the box (mV) | Sweep that sets it | Least margin, mismatch (mV) | Least width, mismatch at tt (mV) |
+|--------------|--------------------------------|--------------------|-----------------------------|----------------------------------|
+| dh_stbuf_1   | 64.5                           | A                  | 91.5 (ss, sample 11)        | 248 (sample 26)                  |
+| dh_stdly2_1  | 54.5                           | n1 forced          | 84.5 (ss, sample 1)         | 200 (sample 7)                   |
+| dh_pdly2_1   | 65.5                           | every sweep, equal | 90.5 (ss, sample 1)         | 245 (sample 19)                  |
+| dh_stnand2_1 | 42.5                           | A, B tied          | 78.5 (ss, sample 24)        | 305 (sample 5)                   |
+
+Table 4 compares the delays at the Verilog grid point (input slew 0.0966 ns,
 load 0.0234 pF, tt). The dehyst figures are from the typical Liberty written
 by the same CI run, and the kit's from its typical Liberty. For the select
 delay the kit column is the sum of the kit cells' own entries at that point
@@ -76,15 +94,17 @@ one's input rather than the grid load.
 
 | Cell, arc                 | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | Kit cell, same arc (rise, fall, ps)        |
 |---------------------------|----------------|----------------|----------------------|----------------------|--------------------------------------------|
-| dh_stdly2_1, A            | 448.5          | 483.2          | 129.0                | 114.3                | sg13g2_dlygate4sd3_1: 463.6, 480.2          |
+| dh_stdly2_1, A            | 462.6          | 491.4          | 130.9                | 115.8                | sg13g2_dlygate4sd3_1: 463.6, 480.2          |
 | dh_pdly2_1, A when S = 0  | 302.4          | 355.2          | 116.5                | 115.2                | one delay gate and the mux: 398.7, 433.6    |
 | dh_pdly2_1, A when S = 1  | 425.9          | 482.9          | 115.9                | 113.0                | two delay gates and the mux: 614.8, 662.9   |
-| dh_stnand2_1, A           | 312.4          | 380.8          | 293.7                | 321.6                | sg13g2_nand2_1: 129.5, 165.6                |
-| dh_stnand2_1, B           | 305.8          | 380.1          | 285.7                | 321.8                | sg13g2_nand2_1: 133.5, 165.1                |
+| dh_stnand2_1, A           | 328.0          | 382.9          | 298.5                | 323.2                | sg13g2_nand2_1: 129.5, 165.6                |
+| dh_stnand2_1, B           | 321.9          | 382.3          | 290.4                | 323.4                | sg13g2_nand2_1: 133.5, 165.1                |
 
 dh_stnand2_1 is about 2.4 times slower than the kit's NAND2 and its output
 edges about 2.5 times slower, because its pull-down is a stack of four N
-devices and its devices are narrower (doc/cells.rst, Section 3).
+devices and its devices are narrower (doc/cells.rst, Section 3). Its rise
+grew by about 16 ps when P3 was widened to hold the margin at the hot
+corners.
 
 ## 2. Building
 
