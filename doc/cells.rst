@@ -195,7 +195,7 @@ at ss, with a sigma of 3.9 and 4.1 mV, and the least width is 305 mV at tt and
 least margin over 30 samples is 35.5 mV.
 
 The cost is drive. The N stack has four devices in series, so the output is
-slower than sg13g2_nand2_1's (README, Table 3), and P3 fights the P pairs
+slower than sg13g2_nand2_1's (README, Table 4), and P3 fights the P pairs
 while Y rises. At the Verilog grid point (input slew 0.0966 ns, load
 0.0234 pF, tt) the delays are 328.0 ps rising and 382.9 ps falling from A,
 and 321.9 ps and 382.3 ps from B, against 312.4, 380.8, 305.8 and 380.1 ps
