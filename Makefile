@@ -5,17 +5,18 @@
 PYTHON  ?= python3
 CELLS   ?= dh_stbuf_1 dh_stdly2_1 dh_pdly2_1 dh_stnand2_1
 CELL    ?= $(CELLS)
-CORNERS ?= tt ss
+CORNERS ?= tt ss ff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/dehyst.toml
 
 TYPICAL := dehyst_typ_1p20V_25C
 SLOW    := dehyst_slow_1p08V_125C
+FAST    := dehyst_fast_1p32V_m40C
 
 GDS       := $(CELL:%=build/gds/%.gds)
 LEF       := $(CELL:%=build/lef/%.lef)
 EXTRACTED := $(CELL:%=build/extracted/%.spice)
-LIBERTY   := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib
+LIBERTY   := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib build/lib/$(FAST).lib
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 LAYOUT    := $(wildcard dehyst/layout/*.py)
 SIM       := $(wildcard dehyst/sim/*.py)
@@ -55,6 +56,10 @@ build/lib/$(TYPICAL).lib: build/char/done dehyst/views/liberty.py
 build/lib/$(SLOW).lib: build/char/done dehyst/views/liberty.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m dehyst.views.liberty --corner ss --cells $(CELLS) --out $@
+
+build/lib/$(FAST).lib: build/char/done dehyst/views/liberty.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m dehyst.views.liberty --corner ff --cells $(CELLS) --out $@
 
 build/verilog/%.v: build/lib/$(TYPICAL).lib dehyst/views/verilog.py
 	@mkdir -p $(@D)
