@@ -31,8 +31,9 @@ def description(name):
     return module.cell
 
 
-def bench(ports=("A", "X", "VDD", "VSS"), inputs=("A",), outputs=("X",), cell="dh_stbuf_1", folder="."):
-    return Bench(cell, TT, "/nowhere/cell.spice", tuple(ports), tuple(inputs), tuple(outputs), str(folder))
+def bench(ports=("A", "X", "VDD", "VSS"), inputs=("A",), outputs=("X",), cell="dh_stbuf_1", folder=".",
+          corner=TT):
+    return Bench(cell, corner, "/nowhere/cell.spice", tuple(ports), tuple(inputs), tuple(outputs), str(folder))
 
 
 def buffer_job(input_rise=True, slews=(0.0966,), loads=(0.001,)):
@@ -72,6 +73,18 @@ def test_nand2_deck_holds_side_input_and_port_order():
     assert "x1 vdd a b y 0 char_nand2" in deck
     assert "meas tran m_tout when v(y)=6.000000e-01 fall=1" in deck
     assert "alter @vdrive[pwl] = [ 0 0.000000e+00 5.000000e-11 0.000000e+00 2.110000e-10 1.200000e+00 ]" in deck
+
+
+def test_fast_deck_takes_the_fast_models_and_rail():
+    fast = read_corners(root=ROOT)["ff"]
+    job = EdgeJob(bench(corner=fast), Arc("X", "A", "positive_unate", "", ()), True, (0.0966,), (0.001,))
+    deck = edge_deck(job, [Point(0, 0.0966, 0.001, stop=2e-9)], 1)
+    assert deck.splitlines()[0] == "* dh_stbuf_1 X_A_rise round 1 at ff, written by dehyst.sim.characterise"
+    for text in ("cornerMOSlv.lib mos_ff", "cornerRES.lib res_bcs", "cornerCAP.lib cap_bcs",
+                 ".temp -40", ".param vdd=1.32",
+                 "meas tran m_tout when v(x)=6.600000e-01 rise=1",
+                 "meas tran m_t80 when v(x)=1.056000e+00 rise=1"):
+        assert text in deck, text
 
 
 def test_select_job_holds_data_inputs_in_every_state(tmp_path):
@@ -323,11 +336,13 @@ def test_command_line_names_missing_netlist(tmp_path, monkeypatch, capsys):
     assert "dh_stbuf_1.spice is missing" in capsys.readouterr().err
 
 
-def test_command_line_names_unknown_corner(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("corners", [["nokit"], ["tt", "ss", "ff", "nokit"], ["nokit", "ff"]])
+def test_command_line_names_unknown_corner(tmp_path, monkeypatch, capsys, corners):
     monkeypatch.chdir(ROOT)
-    code = characterise.main(["--cells", "dh_stbuf_1", "--corners", "nokit", "--out", str(tmp_path)])
+    code = characterise.main(["--cells", "dh_stbuf_1", "--corners", *corners, "--out", str(tmp_path)])
     assert code == 1
     assert "corner nokit is not in the corner table" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
 
 
 def test_one_edge_of_stbuf_in_ngspice(tmp_path):
@@ -347,3 +362,20 @@ def test_one_edge_of_stbuf_in_ngspice(tmp_path):
         assert 0.001 < result["capacitance"] < 0.02
     assert small["slew"] < reference["slew"]
     assert (tmp_path / "tt" / "dh_stbuf_1" / "X_A_rise" / "round2.sp").is_file()
+
+
+def test_fast_edge_at_the_least_load_in_ngspice(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "dh_stbuf_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing, run `make all` first")
+    fast = read_corners(root=ROOT)["ff"]
+    job = plan(load_cell("dh_stbuf_1"), fast, netlist, tmp_path, [0.0966], [0.001])[0]
+    outcome = perform(job)
+    result = outcome["results"][0]
+
+    # at 1 fF the fast output slews in under 20 ps, so the first 10 ps step is too coarse
+    assert result["slew"] < 0.02
+    assert outcome["reruns"] >= 1
+    assert result["step"] <= result["slew"] * 1e-9 / 10
+    assert 0.02 < result["delay"] < 0.5
+    assert (tmp_path / "ff" / "dh_stbuf_1" / "X_A_rise" / "round2.sp").is_file()

@@ -4,13 +4,14 @@
 
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from dehyst.layout.rules import read_layers
+from dehyst.layout.rules import kit_root, read_layers
 from dehyst.sim.corners import Corner, read_corners
 from dehyst.views.liberty import (LOADS, SLEWS, LibertyError, library_name, library_text, main,
                                   number, write_library)
@@ -44,14 +45,19 @@ def case(cell):
     return json.loads((CASES / f"lib_{cell}.json").read_text())
 
 
-def char_folder(tmp_path, *changed):
+def char_folder(tmp_path, *changed, corner="tt"):
     folder = tmp_path / "char"
-    (folder / "tt").mkdir(parents=True, exist_ok=True)
+    (folder / corner).mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
-        (folder / "tt" / f"{cell}.json").write_text(json.dumps(case(cell)))
+        (folder / corner / f"{cell}.json").write_text(json.dumps(case(cell)))
     for data in changed:
-        (folder / "tt" / f"{data['cell']}.json").write_text(json.dumps(data))
+        (folder / corner / f"{data['cell']}.json").write_text(json.dumps(data))
     return folder
+
+
+def moved_to(data, corner):
+    data["corner"] = {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+    return data
 
 
 def text_of(tmp_path, gds, corners, *changed, cells=CELLS):
@@ -213,12 +219,62 @@ def test_numbers_have_six_significant_digits():
 def test_library_names_by_corner(corners):
     assert library_name(corners["tt"]) == "dehyst_typ_1p20V_25C"
     assert library_name(corners["ss"]) == "dehyst_slow_1p08V_125C"
+    assert library_name(corners["ff"]) == "dehyst_fast_1p32V_m40C"
     assert library_name(Corner("ff", "ff", 1.32, -40.0)) == "dehyst_fast_1p32V_m40C"
+
+
+def test_configured_libraries_carry_the_writers_names(corners):
+    listed = {name: corner.lib for name, corner in corners.items() if corner.lib}
+    assert sorted(listed) == ["ff", "ss", "tt"]
+    for name, lib in listed.items():
+        assert lib == (f"lib/{library_name(corners[name])}.lib",), name
+
+
+def test_configured_libraries_are_the_made_corners(corners):
+    made = re.search(r"^CORNERS\s*\?=(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    assert made, "Makefile sets no CORNERS"
+    assert sorted(made.group(1).split()) == sorted(name for name, corner in corners.items() if corner.lib)
+
+
+def test_library_names_follow_the_kits(corners):
+    folder = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib"
+    for name, corner in corners.items():
+        if not corner.lib:
+            continue
+        kit_name = library_name(corner).replace("dehyst_", "sg13g2_stdcell_", 1)
+        path = folder / f"{kit_name}.lib"
+        assert path.is_file(), f"corner {name}: the kit has no {path.name}"
+        assert re.search(rf"^library \({kit_name}\)", path.read_text(), re.MULTILINE), path
+
+
+def test_fast_header(tmp_path, gds, corners):
+    fast = corners["ff"]
+    changed = [moved_to(case(cell), fast) for cell in CELLS]
+    text = library_text("ff", CELLS, char_folder(tmp_path, *changed, corner="ff"), gds, corners)
+    lines = text.splitlines()
+    assert lines[1] == "library (dehyst_fast_1p32V_m40C) {"
+    for line in ("voltage_map (VDD, 1.32);", "nom_temperature : -40;", "nom_voltage : 1.32;",
+                 "default_operating_conditions : dehyst_fast_1p32V_m40C;"):
+        assert f"  {line}" in lines, line
+    conditions = block(text, "operating_conditions (dehyst_fast_1p32V_m40C)")
+    assert "temperature : -40;" in conditions and "voltage : 1.32;" in conditions
+
+
+def test_typical_characterisation_at_fast_fails(tmp_path, gds, corners):
+    folder = char_folder(tmp_path, corner="ff")
+    with pytest.raises(LibertyError, match=r"dh_stbuf_1: corner\.name is 'tt', not 'ff'"):
+        library_text("ff", CELLS, folder, gds, corners)
 
 
 def test_process_with_no_name_fails():
     with pytest.raises(LibertyError, match="process xx has no library name"):
         library_name(Corner("xx", "xx", 1.2, 25.0))
+
+
+def test_configured_corner_of_unknown_process_fails(tmp_path, gds, corners):
+    made_up = dict(corners, nokit=Corner("nokit", "nokit", 1.32, -40.0))
+    with pytest.raises(LibertyError, match="corner nokit: process nokit has no library name"):
+        library_text("nokit", CELLS, char_folder(tmp_path, corner="nokit"), gds, made_up)
 
 
 def test_unknown_corner_fails(tmp_path, gds, corners):
@@ -403,3 +459,13 @@ def test_command_line(tmp_path, gds, monkeypatch, capsys):
     (folder / "tt" / "dh_stbuf_1.json").unlink()
     assert main(arguments) == 1
     assert "liberty: dh_stbuf_1: characterisation" in capsys.readouterr().err
+
+
+def test_command_line_names_unknown_corner(tmp_path, gds, monkeypatch, capsys):
+    folder = char_folder(tmp_path)
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "lib" / "nokit.lib"
+    arguments = ["--corner", "nokit", "--cells", *CELLS, "--char", str(folder), "--gds", str(gds), "--out", str(out)]
+    assert main(arguments) == 1
+    assert "liberty: corner nokit is not in the corner table" in capsys.readouterr().err
+    assert not out.exists()
