@@ -95,3 +95,52 @@ check:
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# hold study
+# ==============================================================================
+
+# routed block, written by the block target
+HOLD_FLOW   ?= build/block/holdfix/results/ihp-sg13g2/holdfix/base
+HOLD_FINAL  := $(HOLD_FLOW)/6_final.v $(HOLD_FLOW)/6_final.spef
+HOLD_SDC    := block/holdfix/holdfix.sdc
+HOLD        := build/holdfix
+HOLD_RUN    ?= make holdstudy at commit $(shell git describe --always --dirty)
+KIT_LIB     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+HOLD_LIBERTY_tt := $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/$(TYPICAL).lib
+HOLD_LIBERTY_ss := $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib lib/$(SLOW).lib
+HOLD_LIBERTY_ff := $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib lib/$(FAST).lib
+
+HOLD_NETLIST_cells := $(HOLD_FLOW)/6_final.v
+HOLD_NETLIST_wires := $(HOLD)/wires/6_final.v
+HOLD_SPEF_cells    := $(HOLD_FLOW)/6_final.spef
+HOLD_SPEF_wires    := $(HOLD)/wires/6_final.spef
+
+HOLD_REPORTS := $(foreach corner,tt ss ff,$(foreach case,cells wires,$(HOLD)/sta/hold_$(corner)_$(case).rpt))
+
+.PHONY: holdstudy
+
+holdstudy: $(HOLD)/holdfix.rst
+
+$(HOLD)/holdfix.rst: $(HOLD_REPORTS) dehyst/doc/holdfix.py
+	$(PYTHON) -m dehyst.doc.holdfix --reports $(HOLD)/sta --run "$(HOLD_RUN)" --out $@
+
+$(HOLD_NETLIST_wires) $(HOLD_SPEF_wires) &: $(HOLD_FINAL) dehyst/doc/bypass.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m dehyst.doc.bypass $(HOLD_NETLIST_cells) --out $(HOLD_NETLIST_wires) \
+	    --spef $(HOLD_SPEF_cells) --spef-out $(HOLD_SPEF_wires)
+
+# one OpenSTA run a corner and case, the stem being corner_case
+hold_corner = $(firstword $(subst _, ,$*))
+hold_case   = $(lastword $(subst _, ,$*))
+
+.SECONDEXPANSION:
+$(HOLD)/sta/hold_%.rpt: block/holdfix/sta/hold.tcl $(HOLD_SDC) $$(HOLD_LIBERTY_$$(hold_corner)) \
+                        $$(HOLD_NETLIST_$$(hold_case)) $$(HOLD_SPEF_$$(hold_case))
+	@mkdir -p $(@D)
+	HOLD_CORNER=$(hold_corner) HOLD_CASE=$(hold_case) HOLD_LIBERTY="$(HOLD_LIBERTY_$(hold_corner))" \
+	HOLD_NETLIST=$(HOLD_NETLIST_$(hold_case)) HOLD_SPEF=$(HOLD_SPEF_$(hold_case)) \
+	HOLD_TOP=holdfix HOLD_SDC=$(HOLD_SDC) HOLD_REPORT=$@ \
+	    sta -no_init -no_splash -exit block/holdfix/sta/hold.tcl > $(@:.rpt=.log) 2>&1 \
+	    || { cat $(@:.rpt=.log); exit 1; }
