@@ -230,11 +230,13 @@ def test_wire_copy_times_in_opensta(tmp_path):
     assert path.start == "in1" and path.cells == []
 
 
-def test_opensta_refuses_a_loaded_net_without_parasitics(tmp_path):
-    result, report = run_sta(tmp_path, CASES / "holdfix_stdly2.v", CASES / "holdfix_stdly2_cut.spef")
+@pytest.mark.parametrize("spef, driver", [("holdfix_stdly2_cut.spef", "u_dly/X"),
+                                          ("holdfix_stdly2_no_port.spef", "in1")])
+def test_opensta_refuses_a_loaded_net_without_parasitics(tmp_path, spef, driver):
+    result, report = run_sta(tmp_path, CASES / "holdfix_stdly2.v", CASES / spef)
     # OpenSTA sends Tcl's stderr to its stdout
     assert result.returncode == 1
-    assert "no parasitics for the loaded nets of u_dly/X" in result.stdout + result.stderr
+    assert f"no parasitics for the loaded nets of {driver}\n" in result.stdout + result.stderr
     assert not report.exists()
 
 
@@ -249,6 +251,15 @@ def test_opensta_merges_the_nets_of_an_assign(tmp_path):
                             capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert "d1 is in1" in result.stdout
+
+    # the SPEF of the case with u_dly's pins made internal nodes of in1 (*3) and d1 (*4)
+    spef = tmp_path / "assign.spef"
+    lines = [line for line in (CASES / "holdfix_stdly2.spef").read_text().splitlines()
+             if not line.startswith("*I *7:")]
+    spef.write_text("\n".join(lines).replace("*7:A", "*3:9").replace("*7:X", "*4:9") + "\n")
+    result, report = run_sta(tmp_path, netlist, spef)
+    assert result.returncode == 1
+    assert "partially annotated nets" in result.stdout + result.stderr
 
 
 def test_garbled_spef(tmp_path):

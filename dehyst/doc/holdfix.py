@@ -359,8 +359,9 @@ and every routed segment keeps its resistance and capacitance. Coupling
 between the two merged nets stays on the merged net as capacitance. Pins of
 a removed cell on other nets (B of dh_stnand2_1, S of dh_pdly2_1) become
 internal nodes of those nets. OpenSTA accepts an assign statement in a
-netlist and merges its two nets on linking, but the parasitics of the
-merged-away net are then lost, so the copy is written without assign.
+netlist and merges its two nets on linking, but the two *D_NET sections of
+the SPEF then do not join, and the merged net is left partially annotated
+with no wire capacitance, so the copy is written without assign.
 
 The corners of Table 1 are analysed.
 

@@ -30,33 +30,33 @@ read_spef $::env(HOLD_SPEF)
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
+if {![regexp {Found 0 partially unannotated drivers} $annotation]} {
+  puts stderr $annotation
+  puts stderr "hold.tcl: partially annotated nets in $::env(HOLD_SPEF)"
+  exit 1
+}
 set missing {}
 foreach line [split $annotation "\n"] {
   set word [string trim $line]
   if {$word eq "" || [string match "Found *" $word]} {
     continue
   }
+  # a port's net carries the port's name, and an open pin gives the net NULL
   set pin [get_pins -quiet $word]
-  if {$pin eq ""} {
-    set pin [get_ports -quiet $word]
-  }
-  if {$pin eq ""} {
+  if {$pin ne ""} {
+    set net [get_nets -quiet -of_objects $pin]
+  } elseif {[get_ports -quiet $word] ne ""} {
+    set net [get_nets -quiet $word]
+  } else {
     lappend missing $word
     continue
   }
-  # an open pin gives the net NULL
-  set net [get_nets -quiet -of_objects $pin]
   if {$net eq "" || $net eq "NULL"} {
     continue
   }
   if {[llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0} {
     lappend missing $word
   }
-}
-if {![regexp {Found 0 partially unannotated drivers} $annotation]} {
-  puts stderr $annotation
-  puts stderr "hold.tcl: partially annotated nets in $::env(HOLD_SPEF)"
-  exit 1
 }
 if {[llength $missing] > 0} {
   puts stderr "hold.tcl: no parasitics for the loaded nets of [join $missing {, }]"
