@@ -359,7 +359,7 @@ and every routed segment keeps its resistance and capacitance. Coupling
 between the two merged nets stays on the merged net as capacitance. Pins of
 a removed cell on other nets (B of dh_stnand2_1, S of dh_pdly2_1) become
 internal nodes of those nets. OpenSTA accepts an assign statement in a
-netlist and merges its two nets on linking, but the two *D_NET sections of
+netlist and merges its two nets on linking, but the two ``*D_NET`` sections of
 the SPEF then do not join, and the merged net is left partially annotated
 with no wire capacitance, so the copy is written without assign.
 
