@@ -20,7 +20,7 @@ VERILOG   := $(CELLS:%=build/verilog/%.v)
 LAYOUT    := $(wildcard dehyst/layout/*.py)
 SIM       := $(wildcard dehyst/sim/*.py)
 
-.PHONY: all gds lef extract char lib verilog views crosscheck test cases check clean
+.PHONY: all gds lef extract char lib verilog views crosscheck test cases block check clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract lib verilog
@@ -77,6 +77,25 @@ cases:
 	$(PYTHON) -m tests.build_cases build/cases
 	signoff run signoff/cases.toml --only drc,lvs,lef
 
+# ==============================================================================
+# holdfix block, placed and routed by OpenROAD-flow-scripts
+# ==============================================================================
+
+BLOCK_CONFIG  := block/holdfix/config.mk
+BLOCK_HOME    := build/block/holdfix
+BLOCK_RESULTS := $(BLOCK_HOME)/results/ihp-sg13g2/holdfix/base
+BLOCK_FINAL   := $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds v spef)
+
+block: $(BLOCK_FINAL)
+
+# ORFS does not track the flow hooks or the config, so every run starts afresh
+$(BLOCK_FINAL) &: $(wildcard block/holdfix/*) $(CELLS:%=build/gds/%.gds) \
+                 $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
+	rm -rf $(BLOCK_HOME)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) \
+	    WORK_HOME=$(abspath $(BLOCK_HOME)) NUM_CORES=$(JOBS)
+	@for file in $(BLOCK_FINAL); do test -s $$file || { echo "missing $$file"; exit 1; }; done
+
 # each stage prints its wall time
 STAGE = /usr/bin/time -f "stage $(1): %e s"
 
@@ -86,6 +105,7 @@ check:
 	$(call STAGE,unit tests) $(MAKE) test
 	$(call STAGE,generator cases) $(MAKE) cases
 	$(call STAGE,hysteresis cross-check) $(MAKE) crosscheck
+	$(call STAGE,holdfix block) $(MAKE) block
 	$(call STAGE,signoff run) signoff run $(CONFIG)
 
 clean:
