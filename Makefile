@@ -94,27 +94,12 @@ BLOCK_FINAL   := $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds v spef)
 block: $(BLOCK_FINAL)
 
 # ORFS does not track the flow hooks or the config, so every run starts afresh
-$(BLOCK_FINAL) &: $(wildcard block/holdfix/*) $(CELLS:%=build/gds/%.gds) \
+$(BLOCK_FINAL) &: $(wildcard block/holdfix/*.*) $(CELLS:%=build/gds/%.gds) \
                  $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
 	rm -rf $(BLOCK_HOME)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) \
 	    WORK_HOME=$(abspath $(BLOCK_HOME)) NUM_CORES=$(JOBS)
 	@for file in $(BLOCK_FINAL); do test -s $$file || { echo "missing $$file"; exit 1; }; done
-
-# each stage prints its wall time
-STAGE = /usr/bin/time -f "stage $(1): %e s"
-
-# the unit tests read the extracted netlist, so the build comes first
-check:
-	$(call STAGE,build) $(MAKE) all
-	$(call STAGE,unit tests) $(MAKE) test
-	$(call STAGE,generator cases) $(MAKE) cases
-	$(call STAGE,hysteresis cross-check) $(MAKE) crosscheck
-	$(call STAGE,holdfix block) $(MAKE) block
-	$(call STAGE,signoff run) signoff run $(CONFIG)
-
-clean:
-	rm -rf build
 
 # ==============================================================================
 # hold study
@@ -125,7 +110,8 @@ HOLD_FLOW   ?= build/block/holdfix/results/ihp-sg13g2/holdfix/base
 HOLD_FINAL  := $(HOLD_FLOW)/6_final.v $(HOLD_FLOW)/6_final.spef
 HOLD_SDC    := block/holdfix/holdfix.sdc
 HOLD        := build/holdfix
-HOLD_RUN    ?= make holdstudy at commit $(shell git describe --always --dirty)
+COMMIT      := $(shell git describe --always --dirty)
+HOLD_RUN    ?= make holdstudy at commit $(COMMIT)
 KIT_LIB     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 HOLD_LIBERTY_tt := $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/$(TYPICAL).lib
@@ -164,3 +150,19 @@ $(HOLD)/sta/hold_%.rpt: block/holdfix/sta/hold.tcl $(HOLD_SDC) $$(HOLD_LIBERTY_$
 	HOLD_TOP=holdfix HOLD_SDC=$(HOLD_SDC) HOLD_REPORT=$@ \
 	    sta -no_init -no_splash -exit block/holdfix/sta/hold.tcl > $(@:.rpt=.log) 2>&1 \
 	    || { cat $(@:.rpt=.log); exit 1; }
+
+# each stage prints its wall time
+STAGE = /usr/bin/time -f "stage $(1): %e s"
+
+# the unit tests read the extracted netlist, so the build comes first
+check:
+	$(call STAGE,build) $(MAKE) all
+	$(call STAGE,unit tests) $(MAKE) test
+	$(call STAGE,generator cases) $(MAKE) cases
+	$(call STAGE,hysteresis cross-check) $(MAKE) crosscheck
+	$(call STAGE,holdfix block) $(MAKE) block
+	$(call STAGE,hold study) $(MAKE) holdstudy HOLD_RUN="make check at commit $(COMMIT)"
+	$(call STAGE,signoff run) signoff run $(CONFIG)
+
+clean:
+	rm -rf build
