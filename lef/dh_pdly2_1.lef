@@ -13,6 +13,8 @@ MACRO dh_pdly2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3692 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.435 2.11 1.135 2.37 ;
@@ -21,6 +23,8 @@ MACRO dh_pdly2_1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2548 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 11.82 1.15 12.175 1.41 ;
@@ -29,6 +33,7 @@ MACRO dh_pdly2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.9114 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.705 0.71 8.865 3 ;

@@ -13,6 +13,8 @@ MACRO dh_stbuf_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.03 1.83 1.7 2.09 ;
@@ -21,6 +23,7 @@ MACRO dh_stbuf_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7905 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.18 0.5 0.34 3.28 ;

@@ -13,6 +13,8 @@ MACRO dh_stdly2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.6614 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.5 1.31 6.415 1.57 ;
@@ -21,6 +23,7 @@ MACRO dh_stdly2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.802 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 1.31 1.76 1.57 ;

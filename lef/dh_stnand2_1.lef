@@ -13,6 +13,8 @@ MACRO dh_stnand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.435 1.67 1.615 1.93 ;
@@ -21,6 +23,8 @@ MACRO dh_stnand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.945 1.23 2.125 1.49 ;
@@ -29,6 +33,7 @@ MACRO dh_stnand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5997 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.71 2.11 1.87 3 ;

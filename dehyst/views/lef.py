@@ -15,12 +15,15 @@ from dehyst.layout.rules import read_layers
 from dehyst.layout.template import SITE_NAME
 
 
+SIGNALS = ("INPUT", "OUTPUT")
+
+
 class LefError(Exception):
     pass
 
 
-def number(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".")
+def number(value, places=3):
+    return f"{value:.{places}f}".rstrip("0").rstrip(".")
 
 
 def rectangles(region, dbu):
@@ -34,6 +37,77 @@ def rectangles(region, dbu):
             boxes.append(tuple(round(value * dbu, 4) for value in (box.left, box.bottom, box.right, box.top)))
     return sorted(boxes)
 
+
+# ==============================================================================
+# Antenna areas
+# ==============================================================================
+
+def antenna_areas(layout, cell, layers, labels):
+    """Gate and diffusion area in um2 on the net of each label.
+
+    Nets are traced through the drawn layers rather than taken from the cell
+    description, so the same code reads a kit cell for comparison.
+    """
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(key, required=True):
+        index = layout.find_layer(*layers[key])
+        if index is None:
+            if required:
+                raise LefError(f"{cell.name} has no {key} layer ({layers[key][0]}/{layers[key][1]})")
+            return extraction.make_layer(key)
+        return extraction.make_layer(index, key)
+
+    active = layer("Activ")
+    poly = layer("GatPoly")
+    contact = layer("Cont")
+    metal1 = layer("Metal1")
+    via1 = layer("Via1", required=False)
+    metal2 = layer("Metal2", required=False)
+
+    # gate and source/drain split of Activ
+    gate = active & poly
+    diffusion = active - poly
+    extraction.register(gate, "gate")
+    extraction.register(diffusion, "diffusion")
+
+    for region in (gate, poly, diffusion, metal1, metal2):
+        extraction.connect(region)
+    for lower, upper in ((gate, poly), (poly, contact), (diffusion, contact),
+                         (contact, metal1), (metal1, via1), (via1, metal2)):
+        extraction.connect(lower, upper)
+    extraction.extract_netlist()
+
+    scale = layout.dbu * layout.dbu
+    areas = {}
+    for net_name, points in labels.items():
+        nets = {}
+        for point in points:
+            net = extraction.probe_net(metal1, point)
+            if net is None:
+                raise LefError(f"{cell.name}: label {net_name} is on no Metal1 net")
+            nets[(net.circuit().name, net.cluster_id)] = net
+        gate_area = sum(extraction.shapes_of_net(net, gate, True).merged().area() for net in nets.values())
+        diffusion_area = sum(extraction.shapes_of_net(net, diffusion, True).merged().area()
+                             for net in nets.values())
+        areas[net_name] = (gate_area * scale, diffusion_area * scale)
+    return areas
+
+
+def antenna_lines(name, net, direction, areas):
+    gate_area, diffusion_area = areas
+    if direction == "INPUT":
+        if round(gate_area, 4) <= 0:
+            raise LefError(f"{name}: input {net} reaches no gate")
+        return ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {number(gate_area, 4)} LAYER Metal1 ;"]
+    if round(diffusion_area, 4) <= 0:
+        raise LefError(f"{name}: output {net} reaches no diffusion")
+    return [f"    ANTENNADIFFAREA {number(diffusion_area, 4)} LAYER Metal1 ;"]
+
+
+# ==============================================================================
+# Abstract
+# ==============================================================================
 
 def abstract(gds, name, directions):
     layers = read_layers()
@@ -58,7 +132,7 @@ def abstract(gds, name, directions):
     if text_index is not None:
         for shape in cell.shapes(text_index).each():
             if shape.is_text():
-                labels.setdefault(shape.text_string, []).append(shape.text.trans.disp)
+                labels.setdefault(shape.text_string, []).append(db.Point() + shape.text.trans.disp)
 
     ports = {}
     for net in directions:
@@ -81,6 +155,8 @@ def abstract(gds, name, directions):
     obstruction = metal - taken
     upper = region("Metal2").merged()
     cuts = region("Via1").merged()
+    signals = {net: labels[net] for net, direction in directions.items() if direction in SIGNALS}
+    antenna = antenna_areas(layout, cell, layers, signals)
 
     width = boundary.width() * dbu
     height = boundary.height() * dbu
@@ -102,6 +178,8 @@ def abstract(gds, name, directions):
             lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+        if direction in SIGNALS:
+            lines += antenna_lines(name, net, direction, antenna[net])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for box in rectangles(ports[net], dbu):
             lines.append("        RECT " + " ".join(number(value) for value in box) + " ;")
