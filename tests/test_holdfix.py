@@ -92,18 +92,20 @@ def test_least_over_corners_in_both_orders(reports):
     assert slack["ff"]["r0_reg/D"].slack < slack["tt"]["r0_reg/D"].slack
     assert slack["tt"]["r1_reg/D"].slack < slack["ff"]["r1_reg/D"].slack
     text = document(found, "a run", "holdfix.rst")
-    assert "0.1356      0.0179" in text
-    assert "0.3421      -0.0815" in text
+    assert "0.1356 (ff)  0.0179 (ff)" in text
+    assert "0.3421 (tt)  -0.0815 (ss)" in text
 
 
-@pytest.mark.parametrize("values, least", [
-    ((Decimal("-0.2"), Decimal("0.1"), Decimal("0.3")), Decimal("-0.2")),
-    ((Decimal("0.3"), Decimal("0.1"), Decimal("-0.2")), Decimal("-0.2")),
-    ((Decimal("0.1"), Decimal("-0.3"), Decimal("0.2")), Decimal("-0.3")),
+@pytest.mark.parametrize("values, least, where", [
+    ((Decimal("-0.2"), Decimal("0.1"), Decimal("0.3")), Decimal("-0.2"), 0),
+    ((Decimal("0.3"), Decimal("0.1"), Decimal("-0.2")), Decimal("-0.2"), 2),
+    ((Decimal("0.1"), Decimal("-0.3"), Decimal("0.2")), Decimal("-0.3"), 1),
 ])
-def test_row_least(values, least):
+def test_row_least(values, least, where):
     slack = {(corner, "cells"): value for corner, value in zip(CORNERS, values)}
-    assert Row("r/D", ["in"], [], slack).least("cells") == least
+    row = Row("r/D", ["in"], [], slack)
+    assert row.least("cells") == least
+    assert row.least_corner("cells") == CORNERS[where]
 
 
 def test_missing_report(reports):

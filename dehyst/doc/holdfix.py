@@ -220,6 +220,9 @@ class Row:
     def least(self, case):
         return min(self.slack[corner, case] for corner in CORNERS)
 
+    def least_corner(self, case):
+        return min(CORNERS, key=lambda corner: (self.slack[corner, case], CORNERS.index(corner)))
+
 
 def rows(reports):
     found = []
@@ -246,7 +249,7 @@ def hold_table(found):
     for row in found:
         line = [" or ".join(row.starts) + " to " + row.pin, ", ".join(row.cells) or "none"]
         line += [f"{row.slack[corner, case]}" for corner in CORNERS for case in CASES]
-        line += [f"{row.least('cells')}", f"{row.least('wires')}"]
+        line += [f"{row.least(case)} ({row.least_corner(case)})" for case in CASES]
         body.append(line)
     return simple_table(heading, body)
 
@@ -381,7 +384,9 @@ columns of Table 2.
 
 Table 2 gives the hold slack of every path in ns, with the dehyst cells in
 place and with them replaced by wires, at each corner, and the least slack
-of each case over the corners.
+of each case over the corners with the corner that sets it. Hold need not be
+least at ff, because the clock insertion delay that the data must cover also
+grows at ss, and for a short cell it can grow by more than the cell's delay.
 
 .. table:: Table 2. Hold slack in ns.
 
