@@ -266,3 +266,38 @@ at mid, n2 at high), with a Via1 where it meets its own Metal1. Every device
 is at most 0.84 um (P) or 0.58 um (N) wide, so the three gap levels keep
 Mn.b between their Metal2 lines. The cell takes 26 sites, as many as two
 sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1.
+
+
+5. Pin antenna areas
+====================
+
+The LEF abstract of every cell gives each input's gate area
+(ANTENNAGATEAREA) and each output's diffusion area (ANTENNADIFFAREA), in
+the form that the kit's LEF uses, so that the block flow's antenna repair
+can read them. The LEF writer traces each pin's net through Activ, GatPoly,
+Cont, Metal1, Via1 and Metal2 of the GDS with KLayout. The gate area is
+GatPoly over Activ on the net, and the diffusion area is Activ outside
+GatPoly on the net. The same method gives the kit LEF's figures for
+sg13g2_buf_1 (A 0.1807 um2, X 0.7086 um2) from the kit's GDS. Table 5 gives
+the figures that `make lef` wrote at commit 8450e5c.
+
+.. table:: Table 5. Pin antenna areas in um2.
+
+   ============  ===  ===============  ===============
+   Cell          Pin  ANTENNAGATEAREA  ANTENNADIFFAREA
+   ============  ===  ===============  ===============
+   dh_stbuf_1    A    0.4836
+   dh_stbuf_1    X                     0.7905
+   dh_stdly2_1   A    0.6614
+   dh_stdly2_1   X                     0.802
+   dh_pdly2_1    A    0.3692
+   dh_pdly2_1    S    0.2548
+   dh_pdly2_1    X                     0.9114
+   dh_stnand2_1  A    0.39
+   dh_stnand2_1  B    0.39
+   dh_stnand2_1  Y                     0.5997
+   ============  ===  ===============  ===============
+
+Each gate area equals the sum of W x L over the pin's gates in the cell's
+CDL, and each diffusion area equals the sum of the extracted netlist's drain
+and source areas on the output.

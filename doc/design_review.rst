@@ -390,8 +390,10 @@ probed seven of them with small layouts in the kit's DRC deck.
        two pins on one grid x share a Metal2 track.
      - Pins sit from 0.48 um inwards, inside the cell's reach, and each pin
        takes its own grid x.
-     - tests/test_layout.py; pin access in the routed block
-     - built in step 3, routed block open in step 4
+     - tests/test_layout.py; pin access in the holdfix block (signoff
+       routed, 0 pin-access failures and 0 route DRC violations)
+     - built in step 3; pin access shown in step 4; routing across the
+       Metal2 of dh_pdly2_1 not yet exercised (signoff/pending)
    * - G8
      - medium
      - A long P finger over a short N finger puts the P and N contacts of one

@@ -20,13 +20,16 @@ sign-off run in the clean-clone CI run of commit 3c48e5a (2026-12-20).
 | dh_pdly2_1   | X = A        | 26    | 47.1744    | two sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1, 47.1744 um2 | 1.00 |
 | dh_stnand2_1 | Y = !(A & B) | 8     | 14.5152    | sg13g2_nand2_1, 7.2576 um2                             | 2.00  |
 
-Each drawn cell has a LEF abstract, Liberty at the typical (1.20 V, 25 C) and
-slow (1.08 V, 125 C) corners and a Verilog model with specify delays. The
-Liberty tables come from ngspice runs on the netlist that `signoff extract`
-writes, on the kit's 7 x 7 grid of input slew and load. doc/cells.rst gives
-each cell's devices and how they were sized. The other cells of the library,
-the datasheets, the injection testbench and the hold-fix block are not built
-yet, and each is a row of signoff/pending.
+Each drawn cell has a LEF abstract, Liberty at the typical (1.20 V, 25 C),
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners and a Verilog model
+with specify delays. The Liberty tables come from ngspice runs on the
+netlist that `signoff extract` writes, on the kit's 7 x 7 grid of input slew
+and load. The fast corner is where hold is checked. The LEF gives each
+input's gate area and each output's diffusion area for antenna repair,
+traced from the layout (doc/cells.rst, Section 5). doc/cells.rst gives each
+cell's devices and how they were sized. The other cells of the library, the
+datasheets and the injection testbench are not built yet, and each is a row
+of signoff/pending.
 
 dh_pdly2_1 passes A through one Schmitt stage while its static select S is
 low and through two while S is high. S has no timing arc, so S must be held
@@ -106,16 +109,36 @@ devices and its devices are narrower (doc/cells.rst, Section 3). Its rise
 grew by about 16 ps when P3 was widened to hold the margin at the hot
 corners.
 
-## 2. Building
+## 2. Hold-fix block
+
+The block in block/holdfix/ shows the library in use. Five kit
+sg13g2_dfrbp_1 registers capture data from input ports whose minimum input
+delay is 0 ns against the propagated clock, so each path fails hold by about
+the clock insertion delay. Every first-release cell sits on one of these
+paths, and one path has no cell as a reference. OpenROAD-flow-scripts places
+and routes the block with the dehyst views added, keeps the cells with
+dont_touch and inserts no hold buffers of its own. signoff's `routed` check
+runs DRC and LVS on the routed GDS. OpenSTA then reports each path's hold
+slack with its SPEF at tt, ss and ff, and again on a copy of the netlist in
+which every dehyst cell is a wire. doc/holdfix.rst gives the whole table.
+Table 5 gives the least slack of each path over the three corners, with the
+corner that sets it, from the CI run of commit @CI@.
+
+| Path to register D | Cell         | Least slack with the cell (ns) | Least slack with a wire (ns) |
+|--------------------|--------------|--------------------------------|------------------------------|
+@HOLD@
+
+## 3. Building
 
 The build needs the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with the
-packages in requirements.txt, GNU make, and the `signoff` command, which is
-the project's sign-off tool. Two commands serve:
+packages in requirements.txt, GNU make, OpenROAD-flow-scripts in
+`$FLOW_HOME` with OpenROAD and OpenSTA (`sta`) on the path, and the
+`signoff` command, which is the project's sign-off tool. Two commands serve:
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
 | `make`       | builds every cell: GDS, LEF, the `signoff extract` netlist, characterisation, Liberty and Verilog |
-| `make check` | the full build, unit tests, the generator cases, the hysteresis cross-check, then `signoff run signoff/dehyst.toml` |
+| `make check` | the full build, unit tests, the generator cases, the hysteresis cross-check, the holdfix block and its hold study, then `signoff run signoff/dehyst.toml` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. While
 signoff/pending holds a row, the last line is SIGNOFF OPEN at best.
@@ -127,6 +150,10 @@ Partial targets serve the fault builds: `make gds`, `make lef` and
 ones after a change, and `make crosscheck` compares a slow triangular
 transient on dh_stbuf_1 with its DC sweep.
 
+`make block` places and routes the holdfix block in build/block/holdfix/
+with as many cores as `nproc` gives, and `make holdstudy` runs OpenSTA on it
+and writes build/holdfix/holdfix.rst.
+
 `make cases` builds the generator's technique cases in tests/cases/ (a split
 gate column, two fingers, a long P finger over a short N finger, stepped
 Activ, an output in two columns, band-edge bridges, a break in one row only
@@ -136,7 +163,7 @@ the LEF check are run, because the cases test drawing techniques and are not
 library cells, so that run ends in SIGNOFF PARTIAL and fails on any error of
 those checks.
 
-## 3. Layout
+## 4. Layout
 
 The repository keeps each view where the kit keeps its own, as listed below.
 
@@ -146,10 +173,12 @@ The repository keeps each view where the kit keeps its own, as listed below.
 | dehyst/cells/  | one description a cell: devices, W/L, nets, stick order, function |
 | dehyst/sim/    | ngspice runner, characterisation, hysteresis bench, cross-check |
 | dehyst/views/  | LEF, Liberty and Verilog writers                              |
+| dehyst/doc/    | hold table writer and the netlist copy with wires            |
+| block/holdfix/ | block netlist, SDC, flow configuration, OpenSTA script        |
 | cdl/           | CDL schematics, written by hand                              |
 | lef/, lib/, verilog/ | committed views, rebuilt and compared in sign-off      |
 | signoff/       | sign-off configuration, locked limits, pending list          |
-| doc/           | cells, generator design, design review and probe decks       |
+| doc/           | cells, generator design, design review, hold study, probe decks |
 | tests/         | unit tests, own cases, planted faults                        |
 
 Every rule value is read from the kit's rule file by the rule's name (or, for a
