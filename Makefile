@@ -130,7 +130,7 @@ HOLD_REPORTS := $(foreach corner,tt ss ff,$(foreach case,cells wires,$(HOLD)/sta
 holdstudy: $(HOLD)/holdfix.rst
 
 $(HOLD)/holdfix.rst: $(HOLD_REPORTS) dehyst/doc/holdfix.py
-	$(PYTHON) -m dehyst.doc.holdfix --reports $(HOLD)/sta --run "$(HOLD_RUN)" --out $@
+	$(PYTHON) -m dehyst.doc.holdfix --reports $(HOLD)/sta --run "$(HOLD_RUN)" --bare --out $@
 
 $(HOLD_NETLIST_wires) $(HOLD_SPEF_wires) &: $(HOLD_FINAL) dehyst/doc/bypass.py
 	@mkdir -p $(@D)

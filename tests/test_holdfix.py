@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from dehyst.doc.bypass import BypassError, bypass, read_netlist, read_spef
-from dehyst.doc.holdfix import (CORNERS, HoldError, Row, document, main, read_report, read_reports,
+from dehyst.doc.holdfix import (CORNERS, HoldError, Row, document, foreign_cells, main, read_report,
+                                read_reports,
                                 report_name)
 from tests.conftest import CASES
 
@@ -175,6 +176,35 @@ def test_main_writes_and_refuses(reports, tmp_path, capsys):
     assert main(["--reports", str(reports), "--run", "a run", "--out", str(out)]) == 1
     assert "no slack line" in capsys.readouterr().err
     assert not out.exists()
+
+
+def drop_port_buffer(folder):
+    for report in folder.glob("*.rpt"):
+        lines = report.read_text().splitlines(keepends=True)
+        report.write_text("".join(line for line in lines if "input1/" not in line))
+
+
+def test_port_buffer_is_refused_when_paths_are_bare(reports, capsys):
+    # the case block buffers in0, so its path holds input1 beside u_buf
+    with pytest.raises(HoldError, match=r"input1 \(sg13g2_buf_1\) on the data path from port in0"):
+        foreign_cells(read_reports(reports))
+    out = reports.parent / "holdfix.rst"
+    assert main(["--reports", str(reports), "--run", "a run", "--bare", "--out", str(out)]) == 1
+    assert "where the block holds" in capsys.readouterr().err
+    assert main(["--reports", str(reports), "--run", "a run", "--out", str(out)]) == 0
+
+
+def test_bare_paths_pass(reports):
+    drop_port_buffer(reports)
+    foreign_cells(read_reports(reports))
+
+
+def test_dehyst_cell_left_in_the_wire_copy_is_refused(reports):
+    drop_port_buffer(reports)
+    cells = (reports / "hold_tt_cells.rpt").read_text()
+    (reports / "hold_tt_wires.rpt").write_text(cells.replace("case cells", "case wires"))
+    with pytest.raises(HoldError, match=r"hold_tt_wires.rpt: u_buf \(dh_stbuf_1\) .* holds no cell"):
+        foreign_cells(read_reports(reports))
 
 
 def test_not_a_hold_report(tmp_path):

@@ -37,7 +37,7 @@ PHRASES = re.compile(r"^(?:clock \S+ \((?:rise|fall) edge\)|clock network delay 
                      r"|input external delay|library hold time|data arrival time|data required time"
                      r"|slack \((?:MET|VIOLATED)\))$")
 HEADINGS = {
-    "Startpoint": re.compile(r"^Startpoint: (?P<name>\S+) \(.*\)$"),
+    "Startpoint": re.compile(r"^Startpoint: (?P<name>\S+) \((?P<kind>.*)\)$"),
     "Endpoint": re.compile(r"^Endpoint: (?P<name>\S+) \(.*\)$"),
     "Path Group": re.compile(r"^Path Group: \S+$"),
     "Path Type": re.compile(r"^Path Type: (?P<name>\S+)$"),
@@ -51,7 +51,9 @@ class HoldPath:
     line: int
     pin: str = ""
     register: str = ""
+    from_port: bool = False
     cells: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
     arrivals: list = field(default_factory=list)
     requireds: list = field(default_factory=list)
     slack: Decimal | None = None
@@ -107,7 +109,8 @@ def read_report(path, corner, case):
             match = HEADINGS["Startpoint"].match(text)
             if not match:
                 raise HoldError(f"{source} line {number}: garbled {text!r}")
-            current = HoldPath(match.group("name"), "", number)
+            current = HoldPath(match.group("name"), "", number,
+                               from_port=match.group("kind").startswith("input port"))
             continue
         if current is None:
             if text:
@@ -163,6 +166,8 @@ def point(current, line, number, source):
         entry = f"{instance} ({pin.group('cell')})"
         if pin.group("cell").startswith(PREFIX) and entry not in current.cells:
             current.cells.append(entry)
+        if "/" in current.pin and entry not in current.instances:
+            current.instances.append(entry)
 
 
 def finish(current, source, paths):
@@ -189,6 +194,21 @@ def finish(current, source, paths):
     if current.pin in paths:
         raise HoldError(f"{where}: a second path to {current.pin}")
     paths[current.pin] = current
+
+
+def foreign_cells(reports):
+    """Stops when a path from an input port holds a cell that is not the dehyst cell of the case."""
+    for (corner, case), report in reports.items():
+        for path in report.paths.values():
+            if not path.from_port:
+                continue
+            register = path.pin.rsplit("/", 1)[0]
+            found = [entry for entry in path.instances
+                     if entry.split(" ")[0] != register and (case == "wires" or entry not in path.cells)]
+            if found:
+                raise HoldError(f"{report.path.name}: {', '.join(found)} on the data path from port "
+                                f"{path.start} to {path.pin}, where the block holds "
+                                f"{'no cell' if case == 'wires' else 'only its dehyst cell'}")
 
 
 def report_name(corner, case):
@@ -450,11 +470,16 @@ def main(argv=None):
     parser.add_argument("--reports", required=True, help="folder of the OpenSTA hold reports")
     parser.add_argument("--run", required=True, help="run that made the reports")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--bare", action="store_true",
+                        help="stop when a path from an input port holds a cell the flow added")
     args = parser.parse_args(argv)
     if not args.run.strip():
         parser.error("--run must name the run")
     try:
-        text = document(read_reports(args.reports), args.run, Path(args.out).name)
+        reports = read_reports(args.reports)
+        if args.bare:
+            foreign_cells(reports)
+        text = document(reports, args.run, Path(args.out).name)
     except HoldError as error:
         print(f"holdfix: {error}", file=sys.stderr)
         return 1
