@@ -122,11 +122,22 @@ runs DRC and LVS on the routed GDS. OpenSTA then reports each path's hold
 slack with its SPEF at tt, ss and ff, and again on a copy of the netlist in
 which every dehyst cell is a wire. doc/holdfix.rst gives the whole table.
 Table 5 gives the least slack of each path over the three corners, with the
-corner that sets it, from the CI run of commit @CI@.
+corner that sets it, from the CI run of commit 4b2c109.
 
-| Path to register D | Cell         | Least slack with the cell (ns) | Least slack with a wire (ns) |
-|--------------------|--------------|--------------------------------|------------------------------|
-@HOLD@
+| Path to register D         | Cell            | Least slack with the cell (ns) | Least slack with a wire (ns) |
+|----------------------------|-----------------|--------------------------------|------------------------------|
+| d_stbuf to reg_stbuf/D     | dh_stbuf_1      | 0.0066 (ss)                    | -0.1749 (ss)                 |
+| d_stdly2 to reg_stdly2/D   | dh_stdly2_1     | 0.2065 (ff)                    | -0.1763 (ss)                 |
+| d_pdly2 to reg_pdly2/D     | dh_pdly2_1      | 0.0989 (ff)                    | -0.1759 (ss)                 |
+| d_stnand2 to reg_stnand2/D | dh_stnand2_1    | 0.0407 (ff)                    | -0.1756 (ss)                 |
+| d_direct to reg_direct/D   | none, reference | -0.1752 (ss)                   | -0.1752 (ss)                 |
+
+In the same run the block held 13 cells (five registers, the four dehyst
+cells, three clock buffers and a clock inverter) in 415.5 um2 of a
+100 x 100 um core, 4.4 % of it, and the flow took 76 s on 8 cores. The
+router reported no DRC violation and the antenna check, which reads the
+LEF antenna areas, no violation. dh_stbuf_1 clears hold by only 6.6 ps at
+ss, because it is a buffer rather than a delay cell.
 
 ## 3. Building
 
