@@ -51,15 +51,20 @@ def replace(folder, corner, case, variant):
     shutil.copy(CASES / variant, folder / report_name(corner, case))
 
 
-def kit_liberty():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CONDITION = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
+OWN_LIBERTY = {corner: f"dehyst_{condition}.lib" for corner, condition in CONDITION.items()}
 
 
-def run_sta(tmp_path, netlist, spef, case="cells"):
-    report = tmp_path / f"hold_tt_{case}.rpt"
+def kit_liberty(corner="tt"):
+    return (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+            / f"sg13g2_stdcell_{CONDITION[corner]}.lib")
+
+
+def run_sta(tmp_path, netlist, spef, case="cells", corner="tt"):
+    report = tmp_path / report_name(corner, case)
     settings = {
-        "HOLD_CORNER": "tt", "HOLD_CASE": case, "HOLD_TOP": "holdfix",
-        "HOLD_LIBERTY": f"{kit_liberty()} {ROOT / 'lib/dehyst_typ_1p20V_25C.lib'}",
+        "HOLD_CORNER": corner, "HOLD_CASE": case, "HOLD_TOP": "holdfix",
+        "HOLD_LIBERTY": f"{kit_liberty(corner)} {ROOT / 'lib' / OWN_LIBERTY[corner]}",
         "HOLD_NETLIST": str(netlist), "HOLD_SPEF": str(spef),
         "HOLD_SDC": str(CASES / "holdfix_two_paths.sdc"), "HOLD_REPORT": str(report),
     }
@@ -94,10 +99,12 @@ def test_crosscheck_path_printed(reports):
     text = document(read_reports(reports), "a run", "holdfix.rst")
     assert "path from in0 to r0_reg/D at ff with its cell" in " ".join(text.split())
     table = text[text.index("Table 3."):].splitlines()
-    assert table[5].split() == ["0.1704", "0.0349", "0.1355", "0.1356"]
+    assert table[5].split() == ["0.1332", "0.0372", "0.0960", "0.0959"]
 
 
 def test_stand_in_is_named(reports):
+    ff = reports / report_name("ff", "cells")
+    ff.write_text(ff.read_text().replace("liberty dehyst_fast_1p32V_m40C.lib", "liberty dehyst_typ_as_ff_standin.lib"))
     text = " ".join(document(read_reports(reports), "a run", "holdfix.rst").split())
     assert ("At ff, dehyst_typ_as_ff_standin.lib stands in for the Liberty of that corner, so the ff "
             "slack with the cells is not an ff figure") in text
@@ -106,13 +113,13 @@ def test_stand_in_is_named(reports):
 
 def test_least_over_corners_in_both_orders(reports):
     found = read_reports(reports)
-    slack = {corner: found[corner, "cells"].paths for corner in CORNERS}
-    # r0 is least at ff and r1 at tt in the case reports
-    assert slack["ff"]["r0_reg/D"].slack < slack["tt"]["r0_reg/D"].slack
-    assert slack["tt"]["r1_reg/D"].slack < slack["ff"]["r1_reg/D"].slack
+    slack = {corner: found[corner, "wires"].paths for corner in CORNERS}
+    # without the cells r0 is least at ff and r1 at ss
+    assert slack["ff"]["r0_reg/D"].slack < slack["ss"]["r0_reg/D"].slack
+    assert slack["ss"]["r1_reg/D"].slack < slack["ff"]["r1_reg/D"].slack
     text = document(found, "a run", "holdfix.rst")
-    assert "0.1356 (ff)  0.0179 (ff)" in text
-    assert "0.3421 (tt)  -0.0815 (ss)" in text
+    assert "0.0959 (ff)  0.0179 (ff)" in text
+    assert "0.2294 (ff)  -0.0815 (ss)" in text
 
 
 @pytest.mark.parametrize("values, least, where", [
@@ -328,11 +335,17 @@ def test_cell_between_two_ports(tmp_path):
         bypass(CASES / "holdfix_port_to_port.v", tmp_path / "wires.v")
 
 
-def test_case_reports_come_from_the_two_path_case(tmp_path):
-    # the tt reports of the case block, timed again from its netlist and written SPEF
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("case", ["cells", "wires"])
+def test_case_reports_come_from_the_two_path_case(tmp_path, corner, case):
+    # each case report, timed again from the two-path netlist and its written SPEF
     spef = SPEF.write(tmp_path, "holdfix_two_paths")
-    result, report = run_sta(tmp_path, CASES / "holdfix_two_paths.v", spef)
+    netlist = CASES / "holdfix_two_paths.v"
+    if case == "wires":
+        wires, wires_spef = tmp_path / "holdfix_two_paths_wires.v", tmp_path / "holdfix_two_paths_wires.spef"
+        bypass(netlist, wires, spef, wires_spef)
+        netlist, spef = wires, wires_spef
+    result, report = run_sta(tmp_path, netlist, spef, case=case, corner=corner)
     assert result.returncode == 0, result.stdout + result.stderr
-    timed = read_report(report, "tt", "cells").paths
-    kept = read_report(REPORTS / report_name("tt", "cells"), "tt", "cells").paths
-    assert {pin: path.slack for pin, path in timed.items()} == {pin: path.slack for pin, path in kept.items()}
+    kept = REPORTS / report_name(corner, case)
+    assert report.read_text() == kept.read_text()
