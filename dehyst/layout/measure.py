@@ -72,11 +72,8 @@ def least_enclosure(outer, inner, reach=REACH):
         raise MeasureError("no inner shapes to measure an enclosure of")
     if not (inner - outer).is_empty():
         return 0.0
-    pairs = outer.enclosing_check(inner, round(reach / DBU) + 1)
-    distances = [pair.distance() for pair in pairs.each()]
-    if not distances:
-        raise MeasureError(f"no inner shape lies within {reach} um of the outer edge")
-    return round(min(distances) * DBU, 4)
+    return least_distance(outer.enclosing_check(inner, round(reach / DBU) + 1),
+                          f"no inner shape lies within {reach} um of the outer edge")
 
 
 def least_separation(first, second, reach=REACH):
@@ -87,8 +84,12 @@ def least_separation(first, second, reach=REACH):
         raise MeasureError("no shapes on one side to measure a separation from")
     if not (first & second).is_empty() or first.interacting(second).count():
         return 0.0
-    pairs = first.separation_check(second, round(reach / DBU) + 1)
+    return least_distance(first.separation_check(second, round(reach / DBU) + 1),
+                          f"no two shapes lie within {reach} um of each other")
+
+
+def least_distance(pairs, nothing):
     distances = [pair.distance() for pair in pairs.each()]
     if not distances:
-        raise MeasureError(f"no two shapes lie within {reach} um of each other")
+        raise MeasureError(nothing)
     return round(min(distances) * DBU, 4)
