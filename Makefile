@@ -105,9 +105,7 @@ $(BLOCK_FINAL) &: $(wildcard block/holdfix/*.*) $(CELLS:%=build/gds/%.gds) \
 # hold study
 # ==============================================================================
 
-# routed block, written by the block target
-HOLD_FLOW   ?= build/block/holdfix/results/ihp-sg13g2/holdfix/base
-HOLD_FINAL  := $(HOLD_FLOW)/6_final.v $(HOLD_FLOW)/6_final.spef
+HOLD_FINAL  := $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef
 HOLD_SDC    := block/holdfix/holdfix.sdc
 HOLD        := build/holdfix
 COMMIT      := $(shell git describe --always --dirty)
@@ -118,9 +116,9 @@ HOLD_LIBERTY_tt := $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/$(TYPICAL).li
 HOLD_LIBERTY_ss := $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib lib/$(SLOW).lib
 HOLD_LIBERTY_ff := $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib lib/$(FAST).lib
 
-HOLD_NETLIST_cells := $(HOLD_FLOW)/6_final.v
+HOLD_NETLIST_cells := $(BLOCK_RESULTS)/6_final.v
 HOLD_NETLIST_wires := $(HOLD)/wires/6_final.v
-HOLD_SPEF_cells    := $(HOLD_FLOW)/6_final.spef
+HOLD_SPEF_cells    := $(BLOCK_RESULTS)/6_final.spef
 HOLD_SPEF_wires    := $(HOLD)/wires/6_final.spef
 
 HOLD_REPORTS := $(foreach corner,tt ss ff,$(foreach case,cells wires,$(HOLD)/sta/hold_$(corner)_$(case).rpt))

@@ -276,10 +276,10 @@ class Placement:
                     y0, y1, held = self.contact_bounds(index, name)
                     if held:
                         short[name] = max(short[name], self.sizes.contact - (y1 - y0))
-            if not any(steps > 0 for steps in short.values()):
+            if not any(short.values()):
                 return
-            self.n_top += max(short["n"], 0)
-            self.p_bottom -= max(short["p"], 0)
+            self.n_top += short["n"]
+            self.p_bottom -= short["p"]
         self.fail("the rows' contact windows do not settle")
 
     # ==========================================================================
