@@ -243,15 +243,26 @@ def test_not_a_hold_report(tmp_path):
 # Wire copy
 # ==============================================================================
 
+def stdly2_variant(tmp_path, old, new):
+    """The one-cell netlist with one instance line changed."""
+    text = (CASES / "holdfix_stdly2.v").read_text()
+    assert old in text
+    path = tmp_path / "variant.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def test_netlist_without_dehyst_cell(tmp_path):
+    netlist = stdly2_variant(tmp_path, " dh_stdly2_1 u_dly", " sg13g2_buf_1 u_dly")
     with pytest.raises(BypassError, match="no dehyst cell"):
-        bypass(CASES / "holdfix_no_dehyst.v", tmp_path / "wires.v")
+        bypass(netlist, tmp_path / "wires.v")
     assert not (tmp_path / "wires.v").exists()
 
 
 def test_instance_that_cannot_be_parsed(tmp_path):
+    netlist = stdly2_variant(tmp_path, " dh_stdly2_1 u_dly (.A(in1),\n    .X(d1));", " dh_stdly2_1 u_dly (in1, d1);")
     with pytest.raises(BypassError, match="line 17: cannot parse instance u_dly of dh_stdly2_1"):
-        bypass(CASES / "holdfix_positional.v", tmp_path / "wires.v")
+        bypass(netlist, tmp_path / "wires.v")
 
 
 def test_stdly2_becomes_a_wire(tmp_path):
@@ -297,9 +308,7 @@ def test_opensta_refuses_a_loaded_net_without_parasitics(tmp_path, variant, driv
 
 
 def test_opensta_merges_the_nets_of_an_assign(tmp_path):
-    netlist = tmp_path / "assign.v"
-    text = (CASES / "holdfix_stdly2.v").read_text()
-    netlist.write_text(text.replace(" dh_stdly2_1 u_dly (.A(in1),\n    .X(d1));", " assign d1 = in1;"))
+    netlist = stdly2_variant(tmp_path, " dh_stdly2_1 u_dly (.A(in1),\n    .X(d1));", " assign d1 = in1;")
     script = tmp_path / "assign.tcl"
     script.write_text(f"read_liberty {kit_liberty()}\nread_verilog {netlist}\nlink_design holdfix\n"
                       f"puts \"d1 is [get_full_name [get_nets d1]]\"\n")
