@@ -1,0 +1,1033 @@
+# ------------------------------------------------------------------------------
+# injection.py   critical charge of a cell's internal nodes
+# ------------------------------------------------------------------------------
+
+import argparse
+import itertools
+import math
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dehyst.layout.generator import load_cell
+from dehyst.sim.characterise import full_ramp
+from dehyst.sim.corners import CornerError, read_corners, signoff_corner
+from dehyst.sim.logic import Function, LogicError
+from dehyst.sim.runner import SimError, models_folder, run
+from dehyst.views.verilog import LOAD_PF, SLEW_NS
+
+RISE         = 5e-12            # s, pulse rise time constant
+FALL         = 50e-12           # s, pulse fall time constant
+LOWEST       = 0.1              # fC, bottom of the search range
+HIGHEST      = 1000.0           # fC, top of the search range
+HALVINGS     = 10               # log-scale bisection steps after both ends
+TMAX         = 2e-12            # s, largest transient step
+PULSE_AT     = 100e-12          # s
+WINDOW       = 2.5e-9           # s, observed after the pulse starts
+UPSET        = 0.1              # share of VDD the output may move
+SETTLED      = 0.05             # share of VDD every net must be back within
+MODEL_RANGE  = 0.5              # V beyond the rails the models stand for
+
+LOAD_CELL    = "sg13g2_dfrbp_1"
+LOAD_PINS    = {"D": "out", "CLK": "0", "RESET_B": "vdd", "Q": "load_q", "Q_N": "load_qn"}
+INVERTER     = "sg13g2_inv_1"
+DELAY_GATES  = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+SAME_FUNCTION = {
+    "!A":     "sg13g2_inv_1",
+    "!(A&B)": "sg13g2_nand2_1",
+    "!(A|B)": "sg13g2_nor2_1",
+}
+KIT_PINS = {
+    "sg13g2_inv_1":         (("A",), "Y", "!A"),
+    "sg13g2_nand2_1":       (("A", "B"), "Y", "!(A&B)"),
+    "sg13g2_nor2_1":        (("A", "B"), "Y", "!(A|B)"),
+    "sg13g2_dlygate4sd1_1": (("A",), "X", "A"),
+    "sg13g2_dlygate4sd2_1": (("A",), "X", "A"),
+    "sg13g2_dlygate4sd3_1": (("A",), "X", "A"),
+}
+CHAIN_STAGES = 64               # longest equal-delay chain tried
+RAILS = ("VDD", "VSS")
+KIT_NETLISTS = Path("build/extracted")
+
+
+class InjectionError(Exception):
+    pass
+
+
+# ==============================================================================
+# Netlists
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    devices: tuple              # (drain, gate, source, body, model)
+
+
+def read_subckt(netlist, name):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise InjectionError(f"{name}: netlist {netlist} is missing")
+    ports, devices, inside = None, [], False
+    for number, line in enumerate(netlist.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = tuple(words[2:]), True
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            break
+        if keyword[0] in "xm":
+            model = next((word for word in words[1:] if word.endswith(("nmos", "pmos"))), None)
+            if model is None or len(words) < 6:
+                raise InjectionError(f"{name}: line {number} of {netlist} is no device it can read: {line!r}")
+            devices.append((words[1], words[2], words[3], words[4], model))
+        elif keyword[0] not in "cr":
+            raise InjectionError(f"{name}: line {number} of {netlist} is garbled: {line!r}")
+    else:
+        if ports is not None:
+            raise InjectionError(f"{name}: .subckt {name} of {netlist} has no .ends")
+    if ports is None:
+        raise InjectionError(f"{name}: netlist {netlist} has no .subckt {name}")
+    if not devices:
+        raise InjectionError(f"{name}: .subckt {name} of {netlist} holds no transistor")
+    return Subckt(name, ports, tuple(devices))
+
+
+def diffusions(subckt):
+    """Diffusion kinds on every net: n for an NMOS drain or source, p for a PMOS one."""
+    kinds = {}
+    for drain, _, source, _, model in subckt.devices:
+        kind = "n" if model.endswith("nmos") else "p"
+        for net in (drain, source):
+            kinds.setdefault(net, set()).add(kind)
+    return {net: frozenset(found) for net, found in kinds.items()}
+
+
+def internal_nets(subckt):
+    nets = set()
+    for device in subckt.devices:
+        nets.update(device[:4])
+    return sorted(nets - set(subckt.ports))
+
+
+def stages_from(subckt, output):
+    """Gate stages between each net and the output, 0 inside the output's own stage."""
+    groups = {}
+
+    def group(net):
+        while groups.setdefault(net, net) != net:
+            net = groups[net]
+        return net
+
+    for drain, _, source, _, _ in subckt.devices:
+        if drain not in RAILS and source not in RAILS:
+            groups[group(drain)] = group(source)
+    nets = {net for device in subckt.devices for net in device[:4]} - set(RAILS)
+    distance = {net: 0 for net in nets if group(net) == group(output)}
+    frontier = set(distance)
+    depth = 0
+    while frontier:
+        depth += 1
+        driven = {group(net) for net in frontier}
+        found = set()
+        for drain, gate, source, _, _ in subckt.devices:
+            if gate in nets and gate not in distance and {group(drain), group(source)} & driven:
+                found.add(gate)
+        found = {net for net in nets if net not in distance and group(net) in {group(gate) for gate in found}}
+        for net in found:
+            distance[net] = depth
+        frontier = found
+    return distance
+
+
+# ==============================================================================
+# Circuits under test
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Circuit:
+    name: str
+    role: str
+    netlist: Path
+    ports: tuple
+    inputs: tuple
+    output: str
+    function: str
+    nets: dict = field(default_factory=dict)         # internal net -> diffusion kinds
+    output_kinds: frozenset = frozenset()
+    stages: dict = field(default_factory=dict)       # net -> stages from the output
+    gates: tuple = ()                                # internal nets that drive a gate
+    wrapper: str = ""                                # subckt text written beside the deck
+
+    def node(self, net):
+        return "out" if net == self.output else f"xdut.{net}"
+
+    def targets(self, with_output=False):
+        return list(self.nets) + ([self.output] if with_output else [])
+
+    def kinds(self, net):
+        return self.output_kinds if net == self.output else self.nets[net]
+
+    def states(self):
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield tuple(zip(self.inputs, bits))
+
+    def expected(self, state):
+        if not self.function:
+            return None
+        return Function(self.function, list(self.inputs))(dict(state))
+
+
+def circuit_of(subckt, netlist, role, inputs, output, function):
+    missing = [pin for pin in (*inputs, output, *RAILS) if pin not in subckt.ports]
+    if missing:
+        raise InjectionError(f"{subckt.name}: netlist {netlist} has no port {', '.join(missing)}")
+    kinds = diffusions(subckt)
+    if output not in kinds:
+        raise InjectionError(f"{subckt.name}: output {output} reaches no diffusion")
+    nets = {net: kinds.get(net, frozenset()) for net in internal_nets(subckt)}
+    stages = stages_from(subckt, output)
+    return Circuit(subckt.name, role, Path(netlist), subckt.ports, tuple(inputs), output, function,
+                   nets=nets, output_kinds=kinds[output],
+                   stages={net: stages.get(net) for net in nets} | {output: 0},
+                   gates=tuple(sorted({device[1] for device in subckt.devices} & set(nets))))
+
+
+def cell_circuit(name, netlist):
+    cell = load_cell(name)
+    if len(cell.functions) != 1:
+        raise InjectionError(f"{name}: the bench handles one output, not {len(cell.functions)}")
+    output, function = next(iter(cell.functions.items()))
+    subckt = read_subckt(netlist, name)
+    return circuit_of(subckt, netlist, "cell", tuple(cell.data_inputs + list(cell.settings)), output, function), cell
+
+
+def kit_circuit(name, folder=KIT_NETLISTS):
+    if name not in KIT_PINS:
+        raise InjectionError(f"{name} is no kit cell the bench knows")
+    inputs, output, function = KIT_PINS[name]
+    netlist = Path(folder) / f"{name}.spice"
+    return circuit_of(read_subckt(netlist, name), netlist, "kit reference", inputs, output, function)
+
+
+def chain_circuit(stages, folder=KIT_NETLISTS):
+    """sg13g2_inv_1 stages in series, hit at the last internal node."""
+    if stages < 2:
+        raise InjectionError(f"an inverter chain of {stages} stage has no internal node")
+    inverter = read_subckt(Path(folder) / f"{INVERTER}.spice", INVERTER)
+    kinds = diffusions(inverter)
+    nodes = ["A"] + [f"s{index}" for index in range(1, stages)] + ["Y"]
+    order = {"A": "{a}", "Y": "{y}", "VDD": "VDD", "VSS": "VSS"}
+    lines = [f".subckt chain{stages} A Y VDD VSS"]
+    for index in range(stages):
+        mapping = {"a": nodes[index], "y": nodes[index + 1]}
+        ports = [order[port].format(**mapping) if port in order else None for port in inverter.ports]
+        if None in ports:
+            raise InjectionError(f"{INVERTER} has a port the chain does not know: {inverter.ports}")
+        lines.append(f"xstage{index} {' '.join(ports)} {INVERTER}")
+    lines.append(f".ends chain{stages}")
+    last = nodes[-2]
+    function = "A" if stages % 2 == 0 else "!A"
+    return Circuit(f"chain{stages}", "chain", Path(folder) / f"{INVERTER}.spice", ("A", "Y", "VDD", "VSS"),
+                   ("A",), "Y", function, nets={last: kinds["Y"]}, output_kinds=kinds["Y"],
+                   stages={last: 1, "Y": 0}, gates=(last,), wrapper="\n".join(lines) + "\n")
+
+
+# ==============================================================================
+# Pulse, sense and search
+# ==============================================================================
+
+def sense(kinds, rest, vdd):
+    """+1 to raise the node, -1 to lower it, from its diffusion and resting level."""
+    if kinds == {"p"}:
+        return 1
+    if kinds == {"n"}:
+        return -1
+    if kinds == {"n", "p"}:
+        return -1 if rest > vdd / 2 else 1
+    raise InjectionError(f"a node with diffusion {sorted(kinds)} has no sense")
+
+
+def peak_current(charge_fc):
+    return charge_fc * 1e-15 / (FALL - RISE)
+
+
+def pulse(node, direction):
+    """Double-exponential current source, positive charge into the node for direction +1."""
+    ends = ("0", node) if direction > 0 else (node, "0")
+    return (f"ihit {ends[0]} {ends[1]} exp(0 0 {PULSE_AT:.6e} {RISE:.6e} {PULSE_AT:.6e} {FALL:.6e})")
+
+
+def plan(steps=HALVINGS):
+    """Charges of a search whose decisions are given, for checking a run's record."""
+    return 2 + steps
+
+
+def next_charge(low, high):
+    return math.sqrt(low * high)
+
+
+def judge(records, threshold):
+    """Bracket of a finished search from its runs, checking that each charge follows the search."""
+    if not records:
+        raise InjectionError("the search ran no transient")
+    low, high = LOWEST, HIGHEST
+    for index, (charge, excursion) in enumerate(records):
+        if index == 0:
+            wanted = HIGHEST
+        elif index == 1:
+            wanted = LOWEST
+        else:
+            wanted = next_charge(low, high)
+        if not math.isclose(charge, wanted, rel_tol=1e-4):
+            raise InjectionError(f"run {index} injected {charge:g} fC where the search asks for {wanted:g} fC")
+        upset = excursion > threshold
+        if index == 0 and not upset:
+            if len(records) != 1:
+                raise InjectionError("the search went on after the top of the range gave no upset")
+            return HIGHEST, None
+        if index == 1 and upset:
+            if len(records) != 2:
+                raise InjectionError("the search went on after the bottom of the range upset")
+            return None, LOWEST
+        if index >= 2:
+            if upset:
+                high = charge
+            else:
+                low = charge
+    if len(records) != plan():
+        raise InjectionError(f"the search ran {len(records)} transients, not {plan()}")
+    return low, high
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def instance(circuit, state, output="out"):
+    levels = dict(state)
+    nodes = []
+    for port in circuit.ports:
+        if port in levels:
+            nodes.append("vdd" if levels[port] else "0")
+        elif port == "VDD":
+            nodes.append("vdd")
+        elif port == "VSS":
+            nodes.append("0")
+        elif port == circuit.output:
+            nodes.append(output)
+        else:
+            raise InjectionError(f"{circuit.name}: port {port} is neither a pin nor a rail")
+    return f"xdut {' '.join(nodes)} {circuit.name}"
+
+
+def load_instance(load):
+    nodes = []
+    for port in load.ports:
+        if port in LOAD_PINS:
+            nodes.append(LOAD_PINS[port])
+        elif port in RAILS:
+            nodes.append("vdd" if port == "VDD" else "0")
+        else:
+            raise InjectionError(f"{LOAD_CELL}: port {port} is not one the load ties")
+    return f"xload {' '.join(nodes)} {LOAD_CELL}"
+
+
+def head(circuit, header, load, title, vdd):
+    lines = [f"* {title}", f".include {Path(header).resolve()}", f".include {circuit.netlist.resolve()}"]
+    if circuit.wrapper:
+        lines.append(circuit.wrapper.rstrip())
+    if load is not None:
+        lines.append(f".include {load.netlist.resolve()}")
+    lines.append(f"vsupply vdd 0 {vdd:g}")
+    return lines
+
+
+def level_deck(circuit, header, load, vdd):
+    """Resting level of every hit net in every input state."""
+    states = list(circuit.states())
+    nets = circuit.targets(with_output=True)
+    lines = head(circuit, header, load, f"resting levels of {circuit.name}", vdd)
+    lines += [f"vin_{pin.lower()} in_{pin.lower()} 0 0" for pin in circuit.inputs]
+    lines.append(instance_driven(circuit))
+    if load is not None:
+        lines.append(load_instance(load))
+    lines += [".control", "set noaskquit"]
+    for index, state in enumerate(states):
+        for pin, value in state:
+            lines.append(f"alter vin_{pin.lower()} dc = {value * vdd:g}")
+        lines.append("op")
+        for net in nets:
+            lines += [f"let inj_level = v({circuit.node(net)})", f"echo \"level {index} {net} $&inj_level\""]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), states
+
+
+def instance_driven(circuit):
+    nodes = []
+    for port in circuit.ports:
+        if port in circuit.inputs:
+            nodes.append(f"in_{port.lower()}")
+        elif port == "VDD":
+            nodes.append("vdd")
+        elif port == "VSS":
+            nodes.append("0")
+        elif port == circuit.output:
+            nodes.append("out")
+        else:
+            raise InjectionError(f"{circuit.name}: port {port} is neither a pin nor a rail")
+    return f"xdut {' '.join(nodes)} {circuit.name}"
+
+
+def search_deck(circuit, state, net, direction, header, load, vdd):
+    stop = PULSE_AT + WINDOW
+    rest_at = PULSE_AT - TMAX
+    threshold = UPSET * vdd
+    watched = circuit.gates
+    node = circuit.node(net)
+    lines = head(circuit, header, load, f"injection into {circuit.name} {net}, "
+                 f"{' '.join(f'{pin}={value}' for pin, value in state)}", vdd)
+    lines.append(instance(circuit, state))
+    if load is not None:
+        lines.append(load_instance(load))
+    lines.append(pulse(node, direction))
+    lines += [
+        ".control",
+        "set noaskquit",
+        f"let inj_low = {LOWEST:g}",
+        f"let inj_high = {HIGHEST:g}",
+        "let inj_step = 0",
+        f"while inj_step < {plan()}",
+        f"  let inj_charge = {HIGHEST:g}",
+        "  if inj_step = 1",
+        f"    let inj_charge = {LOWEST:g}",
+        "  end",
+        "  if inj_step > 1",
+        "    let inj_charge = sqrt(inj_low * inj_high)",
+        "  end",
+        f"  let inj_peak = inj_charge * 1e-15 / {FALL - RISE:.6e}",
+        f"  alter @ihit[exp] = [ 0 $&inj_peak {PULSE_AT:.6e} {RISE:.6e} {PULSE_AT:.6e} {FALL:.6e} ]",
+        f"  tran {TMAX / 2:.6e} {stop:.6e} 0 {TMAX:.6e}",
+        f"  meas tran inj_rest find v(out) at={rest_at:.6e}",
+        f"  meas tran inj_top max v(out) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        f"  meas tran inj_bottom min v(out) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        f"  meas tran inj_node_top max v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        f"  meas tran inj_node_bottom min v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        "  let inj_excursion = max(inj_top - inj_rest, inj_rest - inj_bottom)",
+        "  echo \"run $&inj_step $&inj_charge $&inj_rest $&inj_top $&inj_bottom $&inj_node_top $&inj_node_bottom\"",
+    ]
+    for index, other in enumerate(watched):
+        lines += [f"  meas tran inj_end{index} find v({circuit.node(other)}) at={stop - TMAX:.6e}",
+                  f"  echo \"end $&inj_step {other} $&inj_end{index}\""]
+    lines += [
+        "  if inj_step = 0",
+        f"    if inj_excursion <= {threshold:.6e}",
+        "      break",
+        "    end",
+        "  end",
+        "  if inj_step = 1",
+        f"    if inj_excursion > {threshold:.6e}",
+        "      break",
+        "    end",
+        "  end",
+        "  if inj_step > 1",
+        f"    if inj_excursion > {threshold:.6e}",
+        "      let inj_high = inj_charge",
+        "    else",
+        "      let inj_low = inj_charge",
+        "    end",
+        "  end",
+        "  let inj_step = inj_step + 1",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ==============================================================================
+# Records of a run
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Hit:
+    circuit: str
+    role: str
+    net: str
+    state: tuple
+    direction: int
+    rest: float
+    low: float | None           # greatest charge that left the output within the limit
+    high: float | None          # least charge that upset it
+    moved: int                  # +1 if the hit node rose, -1 if it fell
+    out_of_range: bool
+    stages: int | None
+
+    @property
+    def charge(self):
+        """Critical charge in fC, math.inf where the top of the range gave no upset."""
+        if self.high is None:
+            return math.inf
+        if self.low is None:
+            return self.high
+        return math.sqrt(self.low * self.high)
+
+    @property
+    def shown(self):
+        if self.high is None:
+            return f"> {HIGHEST:g} fC, no upset"
+        if self.low is None:
+            return f"< {LOWEST:g} fC"
+        return f"{self.charge:.3g} fC"
+
+
+def parse_levels(log, circuit, states):
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["level"]:
+            if len(words) != 4:
+                raise InjectionError(f"{circuit.name}: garbled level line {line!r}")
+            try:
+                found[(int(words[1]), words[2])] = float(words[3])
+            except ValueError:
+                raise InjectionError(f"{circuit.name}: garbled level line {line!r}") from None
+    nets = circuit.targets(with_output=True)
+    missing = [(index, net) for index in range(len(states)) for net in nets if (index, net) not in found]
+    if missing:
+        raise InjectionError(f"{circuit.name}: no resting level of {missing[0][1]} in state {missing[0][0]}")
+    return {(states[index], net): value for (index, net), value in found.items()}
+
+
+def parse_search(log, circuit, net, state, direction, rest_levels, vdd):
+    label = f"{circuit.name} {net} at {' '.join(f'{pin}={value}' for pin, value in state)}"
+    runs, ends = [], {}
+    for line in log.splitlines():
+        words = line.split()
+        try:
+            if words[:1] == ["run"]:
+                if len(words) != 8:
+                    raise ValueError
+                runs.append([int(words[1])] + [float(word) for word in words[2:]])
+            elif words[:1] == ["end"]:
+                if len(words) != 4:
+                    raise ValueError
+                ends.setdefault(int(words[1]), {})[words[2]] = float(words[3])
+        except ValueError:
+            raise InjectionError(f"{label}: garbled line {line!r}") from None
+    if [run[0] for run in runs] != list(range(len(runs))):
+        raise InjectionError(f"{label}: runs are missing or out of order")
+    threshold = UPSET * vdd
+    expected_out = rest_levels[(state, circuit.output)]
+    records = []
+    for step, charge, rest, top, bottom, node_top, node_bottom in runs:
+        if abs(rest - expected_out) > SETTLED * vdd:
+            raise InjectionError(f"{label}: output rests at {rest:.3f} V before the pulse, "
+                                 f"not at its operating point {expected_out:.3f} V")
+        excursion = max(top - rest, rest - bottom)
+        records.append((charge, excursion))
+        if excursion <= threshold:
+            unsettled = [other for other, value in ends.get(step, {}).items()
+                         if abs(value - rest_levels[(state, other)]) > SETTLED * vdd]
+            if len(ends.get(step, {})) != len(circuit.gates):
+                raise InjectionError(f"{label}: run {step} printed no end levels")
+            if unsettled:
+                raise InjectionError(f"{label}: run {step} at {charge:g} fC leaves {unsettled[0]} unsettled "
+                                     f"at the end of the window")
+    low, high = judge([(charge, excursion) for charge, excursion in records], threshold)
+    deciding = next((run for run in runs if high is not None and math.isclose(run[1], high, rel_tol=1e-4)), runs[-1])
+    node_rest = rest_levels[(state, net)]
+    node_top, node_bottom = deciding[5], deciding[6]
+    rise, fall = node_top - node_rest, node_rest - node_bottom
+    moved = 1 if rise > fall else -1
+    out_of_range = node_top > vdd + MODEL_RANGE or node_bottom < -MODEL_RANGE
+    return Hit(circuit.name, circuit.role, net, state, direction, node_rest, low, high, moved,
+               out_of_range, circuit.stages.get(net))
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Load:
+    netlist: Path
+    ports: tuple
+
+
+def kit_load(folder=KIT_NETLISTS):
+    netlist = Path(folder) / f"{LOAD_CELL}.spice"
+    subckt = read_subckt(netlist, LOAD_CELL)
+    return Load(netlist, subckt.ports)
+
+
+@dataclass(frozen=True)
+class Search:
+    circuit: Circuit
+    state: tuple
+    net: str
+    direction: int
+    header: Path
+    load: Load | None
+    vdd: float
+    folder: Path
+    rest_levels: dict
+
+
+def run_search(search):
+    deck = search_deck(search.circuit, search.state, search.net, search.direction, search.header,
+                       search.load, search.vdd)
+    log = run(deck, search.folder, cell=search.circuit.name, corner=f"{search.vdd:g} V",
+              bench=f"injection at {search.net}")
+    return parse_search(log, search.circuit, search.net, search.state, search.direction,
+                        search.rest_levels, search.vdd)
+
+
+def resting(circuit, header, load, vdd, folder):
+    deck, states = level_deck(circuit, header, load, vdd)
+    log = run(deck, folder, cell=circuit.name, corner=f"{vdd:g} V", bench="resting levels")
+    levels = parse_levels(log, circuit, states)
+    for state in states:
+        expected = circuit.expected(state)
+        if expected is None:
+            continue
+        value = levels[(state, circuit.output)]
+        if abs(value - expected * vdd) > UPSET * vdd:
+            raise InjectionError(f"{circuit.name}: output rests at {value:.3f} V with "
+                                 f"{' '.join(f'{pin}={bit}' for pin, bit in state)}, not at {expected * vdd:g} V")
+    return levels
+
+
+def searches(circuit, header, load, vdd, folder, with_output=False):
+    """One search a node and input state, each with the sense of its diffusion."""
+    levels = resting(circuit, header, load, vdd, Path(folder) / f"{circuit.name}_levels")
+    found, bare = [], []
+    for state in circuit.states():
+        for net in circuit.targets(with_output):
+            kinds = circuit.kinds(net)
+            if not kinds:
+                bare.append(net)
+                continue
+            direction = sense(kinds, levels[(state, net)], vdd)
+            name = "_".join([circuit.name, net] + [f"{pin}{value}" for pin, value in state])
+            found.append(Search(circuit, state, net, direction, Path(header), load, vdd,
+                                Path(folder) / name, levels))
+    return found, sorted(set(bare))
+
+
+def execute(jobs, workers):
+    if workers <= 1:
+        return [run_search(job) for job in jobs]
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(run_search, jobs))
+
+
+# ==============================================================================
+# Delay at the Verilog grid point
+# ==============================================================================
+
+def arcs(circuit):
+    """(driven pin, held pins) for every input that moves the output."""
+    function = Function(circuit.function, list(circuit.inputs))
+    found = []
+    for pin in circuit.inputs:
+        for state, _ in function.side_states(pin):
+            found.append((pin, tuple(sorted(state.items()))))
+    if not found:
+        raise InjectionError(f"{circuit.name}: no input moves {circuit.output}")
+    return found
+
+
+def delay_deck(entries, header, vdd):
+    """entries: (key, circuit, driven pin, held pins); 50 % delays of a rising and a falling input."""
+    ramp = full_ramp(SLEW_NS * 1e-9)
+    start, edge = 100e-12, 4e-9
+    stop = start + 2 * edge
+    lines = [f"* delays at the Verilog grid point", f".include {Path(header).resolve()}"]
+    included = []
+    for _, circuit, _, _ in entries:
+        if circuit.netlist not in included:
+            included.append(circuit.netlist)
+            lines.append(f".include {circuit.netlist.resolve()}")
+    for _, circuit, _, _ in entries:
+        if circuit.wrapper and circuit.wrapper not in lines:
+            lines.append(circuit.wrapper.rstrip())
+    lines += [f"vsupply vdd 0 {vdd:g}",
+              f"vdrive in 0 pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {vdd:g} "
+              f"{start + edge:.6e} {vdd:g} {start + edge + ramp:.6e} 0)"]
+    measures = []
+    for index, (key, circuit, driven, held) in enumerate(entries):
+        levels = dict(held)
+        nodes = []
+        for port in circuit.ports:
+            if port == driven:
+                nodes.append("in")
+            elif port in levels:
+                nodes.append("vdd" if levels[port] else "0")
+            elif port in RAILS:
+                nodes.append("vdd" if port == "VDD" else "0")
+            elif port == circuit.output:
+                nodes.append(f"out{index}")
+            else:
+                raise InjectionError(f"{circuit.name}: port {port} is neither a pin nor a rail")
+        lines += [f"x{index} {' '.join(nodes)} {circuit.name}", f"cload{index} out{index} 0 {LOAD_PF * 1e-12:.6e}"]
+        half = vdd / 2
+        measures += [f"meas tran rise{index} trig v(in) val={half:g} rise=1 targ v(out{index}) val={half:g} cross=1",
+                     f"meas tran fall{index} trig v(in) val={half:g} fall=1 targ v(out{index}) val={half:g} cross=2",
+                     f"echo \"delay {index} $&rise{index} $&fall{index}\""]
+    lines += [".control", "set noaskquit", f"tran 1e-12 {stop:.6e} 0 10e-12"] + measures
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_delays(entries, header, vdd, folder):
+    log = run(delay_deck(entries, header, vdd), folder, cell="delays", corner=f"{vdd:g} V",
+              bench="delay at the grid point")
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["delay"]:
+            try:
+                index, rise, fall = int(words[1]), float(words[2]), float(words[3])
+            except (ValueError, IndexError):
+                raise InjectionError(f"delay run: garbled line {line!r}") from None
+            if rise <= 0 or fall <= 0:
+                raise InjectionError(f"delay run: {entries[index][1].name} has no delay ({rise:g}, {fall:g})")
+            found[index] = (rise + fall) / 2
+    if set(found) != set(range(len(entries))):
+        raise InjectionError("delay run: a circuit printed no delay")
+    delays = {}
+    for index, (key, _, _, _) in enumerate(entries):
+        delays.setdefault(key, []).append(found[index])
+    return {key: sum(values) / len(values) for key, values in delays.items()}
+
+
+def nearest(target, candidates):
+    """Key of the candidate delay nearest the target, the first named on a tie."""
+    if not candidates:
+        raise InjectionError("no candidate to compare delays with")
+    return min(sorted(candidates), key=lambda key: abs(candidates[key] - target))
+
+
+def chain_lengths(inverting, low=None, high=CHAIN_STAGES):
+    first = 3 if inverting else 2
+    low = first if low is None else max(first, low + (low - first) % 2)
+    return list(range(low, high + 1, 2))
+
+
+# ==============================================================================
+# Cell bench
+# ==============================================================================
+
+@dataclass
+class Group:
+    setting: tuple
+    states: list
+    delay: float = 0.0
+    reference: str = ""
+    chain: int = 0
+
+
+def groups_of(circuit, settings):
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(settings)):
+        setting = tuple(zip(settings, bits))
+        states = [state for state in circuit.states() if set(setting) <= set(state)]
+        found.append(Group(setting, states))
+    return found
+
+
+def inverting(circuit):
+    function = Function(circuit.function, list(circuit.inputs))
+    senses = {sense for pin in circuit.inputs if pin in dict(arcs(circuit))
+              for _, sense in function.side_states(pin)}
+    if senses == {"negative_unate"}:
+        return True
+    if senses == {"positive_unate"}:
+        return False
+    raise InjectionError(f"{circuit.name}: output {circuit.output} is neither buffering nor inverting")
+
+
+def reference_kind(circuit, data_inputs):
+    """Delay gates for a buffer or delay cell, else the kit cell of the same function."""
+    if len(data_inputs) == 1 and circuit.function.replace(" ", "") == data_inputs[0]:
+        return None
+    key = circuit.function.replace(" ", "")
+    if key not in SAME_FUNCTION:
+        raise InjectionError(f"{circuit.name}: no kit cell of function {circuit.function}")
+    return SAME_FUNCTION[key]
+
+
+def choose(circuit, cell, groups, header, vdd, folder, kits):
+    """Kit reference and chain length of every setting, by delay at the Verilog grid point."""
+    same = reference_kind(circuit, cell.data_inputs)
+    invert = inverting(circuit)
+    entries = []
+    for index, group in enumerate(groups):
+        for driven, held in arcs(circuit):
+            if driven in dict(group.setting):
+                continue
+            if not set(group.setting) <= set(held):
+                continue
+            entries.append((("cell", index), circuit, driven, held))
+    gates = {name: kit_circuit(name, kits) for name in DELAY_GATES} if same is None else {}
+    for name, gate in gates.items():
+        entries.append((("gate", name), gate, "A", ()))
+    ends = chain_lengths(invert)
+    probes = [ends[0], ends[len(ends) // 2]]
+    chains = {stages: chain_circuit(stages, kits) for stages in probes}
+    for stages, chain in chains.items():
+        entries.append((("chain", stages), chain, "A", ()))
+    delays = measure_delays(entries, header, vdd, Path(folder) / "delays_first")
+
+    # chain delay grows by one stage delay per stage, so two lengths place the rest
+    slope = (delays[("chain", probes[1])] - delays[("chain", probes[0])]) / (probes[1] - probes[0])
+    if slope <= 0:
+        raise InjectionError("chain delay does not grow with its length")
+    second = []
+    for index, group in enumerate(groups):
+        group.delay = delays[("cell", index)]
+        estimate = probes[0] + (group.delay - delays[("chain", probes[0])]) / slope
+        around = [stages for stages in ends if abs(stages - estimate) <= 4 and stages not in chains]
+        if estimate > ends[-1] + 2:
+            raise InjectionError(f"{circuit.name}: delay {group.delay * 1e12:.0f} ps needs more than "
+                                 f"{CHAIN_STAGES} inverters")
+        second += [stages for stages in around if stages not in second]
+    if second:
+        more = [(("chain", stages), chain_circuit(stages, kits), "A", ()) for stages in second]
+        delays.update(measure_delays(more, header, vdd, Path(folder) / "delays_second"))
+        for key, chain, _, _ in more:
+            chains[key[1]] = chain
+    chain_delays = {stages: delays[("chain", stages)] for stages in chains}
+    gate_delays = {name: delays[("gate", name)] for name in gates}
+    for group in groups:
+        group.chain = nearest(group.delay, chain_delays)
+        group.reference = same if same else nearest(group.delay, gate_delays)
+    return delays, chains
+
+
+@dataclass
+class Result:
+    name: str
+    groups: list
+    hits: list
+    bare: list
+    figures: dict
+    seconds: float
+
+
+def least(hits):
+    """Hit with the least charge, the first in table order on a tie."""
+    if not hits:
+        raise InjectionError("no node was hit")
+    return min(hits, key=lambda hit: hit.charge)
+
+
+def ratios(cell_hits, reference_hits, chain_hits, groups):
+    kit, chain = [], []
+    for group in groups:
+        mine = [hit for hit in cell_hits if hit.state in group.states]
+        theirs = [hit for hit in reference_hits if hit.circuit == group.reference]
+        links = [hit for hit in chain_hits if hit.circuit == f"chain{group.chain}"]
+        cell_charge = min(least(mine).charge, HIGHEST)
+        for name, hits, into in ((group.reference, theirs, kit), (f"chain{group.chain}", links, chain)):
+            their = least(hits).charge
+            if math.isinf(their):
+                raise InjectionError(f"{name} did not upset within {HIGHEST:g} fC, so no ratio can be formed")
+            into.append(cell_charge / their)
+    return min(kit), min(chain)
+
+
+def measure_cell(name, netlist, header, corner, folder, workers=1, kits=KIT_NETLISTS):
+    started = time.monotonic()
+    circuit, cell = cell_circuit(name, netlist)
+    load = kit_load(kits)
+    groups = groups_of(circuit, list(cell.settings))
+    delays, chains = choose(circuit, cell, groups, header, corner.vdd, folder, kits)
+    references = {group.reference: kit_circuit(group.reference, kits) for group in groups}
+    bare_reference = any(not reference.nets for reference in references.values())
+    jobs, bare = [], []
+    found, missing = searches(circuit, header, load, corner.vdd, folder, with_output=bare_reference)
+    jobs += found
+    bare += [(name, net) for net in missing]
+    for reference in references.values():
+        found, missing = searches(reference, header, load, corner.vdd, folder, with_output=not reference.nets)
+        jobs += found
+        bare += [(reference.name, net) for net in missing]
+    for stages in sorted({group.chain for group in groups}):
+        found, missing = searches(chains[stages], header, load, corner.vdd, folder)
+        jobs += found
+        bare += [(chains[stages].name, net) for net in missing]
+    hits = execute(jobs, workers)
+    cell_hits = [hit for hit in hits if hit.role == "cell"]
+    kit_ratio, chain_ratio = ratios(cell_hits, [hit for hit in hits if hit.role == "kit reference"],
+                                    [hit for hit in hits if hit.role == "chain"], groups)
+    figures = {"qcrit_fc": round(min(least(cell_hits).charge, HIGHEST), 3),
+               "kit_ratio": round(kit_ratio, 4), "chain_ratio": round(chain_ratio, 4)}
+    return Result(name, groups, hits, bare, figures, time.monotonic() - started)
+
+
+def state_text(state):
+    return " ".join(f"{pin}={value}" for pin, value in state) or "-"
+
+
+def report(result, spacing=None):
+    spacing = spacing or {}
+    lines = []
+    for group in result.groups:
+        lines.append(f"setting {state_text(group.setting)}: delay {group.delay * 1e12:.1f} ps, "
+                     f"kit reference {group.reference}, chain of {group.chain} {INVERTER}")
+    lines.append("")
+    lines.append(f"{'circuit':<22} {'node':<8} {'state':<10} {'sense':<6} {'stages':>6}  "
+                 f"{'nearest net':<16} {'charge':<22} note")
+    for hit in result.hits:
+        stages = "-" if hit.stages is None else str(hit.stages)
+        near = spacing.get(hit.net, "") if hit.role == "cell" else ""
+        if near:
+            near = f"{near[0]} {near[1]:.3f} um"
+        notes = []
+        if hit.out_of_range:
+            notes.append("node beyond the models' range")
+        if hit.moved != hit.direction:
+            notes.append("node moved against the pulse")
+        lines.append(f"{hit.circuit:<22} {hit.net:<8} {state_text(hit.state):<10} "
+                     f"{'raise' if hit.direction > 0 else 'lower':<6} {stages:>6}  {near:<16} "
+                     f"{hit.shown:<22} {'; '.join(notes)}")
+    for circuit, net in result.bare:
+        lines.append(f"{circuit:<22} {net:<8} not hit, it has no diffusion")
+    weakest = least([hit for hit in result.hits if hit.role == "cell"])
+    lines += ["", f"least: {weakest.net} at {state_text(weakest.state)}, {weakest.shown}",
+              f"injection time: {result.seconds:.1f} s"]
+    return lines
+
+
+# ==============================================================================
+# Self-test
+# ==============================================================================
+
+SELFTEST_CAP = 10e-15           # F
+SELFTEST_RESTORE = "1G"         # ohm
+
+KNOWN_ANSWERS = {
+    # name: (device lines, resting pull, expected move of the hit node)
+    "n_only_high": (["x1 Y VSS VSS VSS sg13_lv_nmos w=0.42u l=0.13u"], "VDD", -1),
+    "p_only_low": (["x1 Y VDD VDD VDD sg13_lv_pmos w=0.42u l=0.13u"], "VSS", 1),
+    "both_high": (["x1 Y VSS VSS VSS sg13_lv_nmos w=0.42u l=0.13u",
+                   "x2 Y VSS VDD VDD sg13_lv_pmos w=0.42u l=0.13u"], None, -1),
+}
+
+
+def selftest_netlist(folder):
+    lines = ["* self-test circuits of the injection bench",
+             ".subckt lonecap Y VDD VSS",
+             f"c1 Y VSS {SELFTEST_CAP:.6e}",
+             f"r1 Y VSS {SELFTEST_RESTORE}",
+             ".ends lonecap"]
+    for name, (devices, pull, _) in KNOWN_ANSWERS.items():
+        lines += [f".subckt {name} Y VDD VSS", *devices, f"c1 Y VSS {SELFTEST_CAP:.6e}"]
+        if pull:
+            lines.append(f"r1 Y {pull} {SELFTEST_RESTORE}")
+        lines.append(f".ends {name}")
+    path = Path(folder) / "selftest.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def selftest(header, corner, folder, workers=1):
+    netlist = selftest_netlist(folder)
+    lone = Circuit("lonecap", "self-test", netlist, ("Y", "VDD", "VSS"), (), "Y", "",
+                   output_kinds=frozenset({"p"}), stages={"Y": 0})
+    jobs, _ = searches(lone, header, None, corner.vdd, folder, with_output=True)
+    cases = {}
+    for name in KNOWN_ANSWERS:
+        subckt = read_subckt(netlist, name)
+        case = Circuit(name, "self-test", netlist, subckt.ports, (), "Y", "",
+                       output_kinds=diffusions(subckt)["Y"], stages={"Y": 0})
+        found, _ = searches(case, header, None, corner.vdd, folder, with_output=True)
+        jobs += found
+        cases[name] = case
+    hits = execute(jobs, workers)
+    lone_hit = hits[0]
+    exact = SELFTEST_CAP * UPSET * corner.vdd * 1e15
+    passed = sum(1 for hit in hits[1:] if hit.moved == KNOWN_ANSWERS[hit.circuit][2])
+    lines = [f"lone capacitor {SELFTEST_CAP * 1e15:g} fF with {SELFTEST_RESTORE} ohm: {lone_hit.shown}, "
+             f"C x {UPSET:g} x VDD = {exact:.4g} fC, node {'rose' if lone_hit.moved > 0 else 'fell'}"]
+    for hit in hits[1:]:
+        wanted = KNOWN_ANSWERS[hit.circuit][2]
+        lines.append(f"{hit.circuit:<12} rests at {hit.rest:.3f} V, pulse {'raises' if hit.direction > 0 else 'lowers'}, "
+                     f"node {'rose' if hit.moved > 0 else 'fell'}, expected to {'rise' if wanted > 0 else 'fall'}: "
+                     f"{'pass' if hit.moved == wanted else 'miss'}")
+    figures = {"charge_ratio": round(lone_hit.charge / exact, 4), "sense_cases": passed}
+    return figures, lines
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def node_spacing(name):
+    """Nearest other internal net of every internal net, from the GDS."""
+    try:
+        from dehyst.layout import spacing
+    except ImportError:
+        return {}
+    pairs = spacing.spacings(Path("build/gds") / f"{name}.gds", name, Path("cdl") / f"{name}.cdl")
+    return spacing.nearest(pairs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="critical charge of a cell's internal nodes")
+    parser.add_argument("cell", help="cell name, or selftest")
+    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
+    parser.add_argument("--corner", help="corner of the configuration; default: signoff's")
+    parser.add_argument("--dir", help="run folder; default: $SIGNOFF_DIR")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
+    args = parser.parse_args(argv)
+    try:
+        if args.corner:
+            corners = read_corners()
+            if args.corner not in corners:
+                raise CornerError(f"no corner {args.corner} in the configuration")
+            corner = corners[args.corner]
+            folder = Path(args.dir or f"build/inj/{corner.name}/{args.cell}")
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "corner.spice"
+            header.write_text(corner.header(models_folder()))
+        else:
+            corner = signoff_corner()
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
+        if args.cell == "selftest":
+            figures, lines = selftest(header, corner, folder, args.jobs)
+        else:
+            netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+            if not netlist:
+                raise InjectionError("no netlist: give --netlist or run inside signoff")
+            result = measure_cell(args.cell, netlist, header, corner, folder, args.jobs)
+            lines = report(result, node_spacing(args.cell))
+            figures = result.figures
+        (folder / "injection.txt").write_text("\n".join(lines) + "\n")
+    except (CornerError, InjectionError, LogicError, SimError, KeyError) as error:
+        print(f"injection: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
