@@ -9,6 +9,10 @@ CORNERS ?= tt ss ff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/dehyst.toml
 
+# kit cells that the injection bench loads and compares with
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 \
+             sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+
 TYPICAL := dehyst_typ_1p20V_25C
 SLOW    := dehyst_slow_1p08V_125C
 FAST    := dehyst_fast_1p32V_m40C
@@ -16,19 +20,21 @@ FAST    := dehyst_fast_1p32V_m40C
 GDS       := $(CELL:%=build/gds/%.gds)
 LEF       := $(CELL:%=build/lef/%.lef)
 EXTRACTED := $(CELL:%=build/extracted/%.spice)
+KITS      := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBERTY   := build/lib/$(TYPICAL).lib build/lib/$(SLOW).lib build/lib/$(FAST).lib
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 LAYOUT    := $(wildcard dehyst/layout/*.py)
 SIM       := $(wildcard dehyst/sim/*.py)
 
-.PHONY: all gds lef extract char lib verilog views crosscheck test cases block check clean
+.PHONY: all gds lef extract kits char lib verilog views crosscheck test cases block check clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract lib verilog
+all: gds lef extract kits lib verilog
 
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+kits: $(KITS)
 char: build/char/done
 lib: $(LIBERTY)
 verilog: $(VERILOG)
@@ -43,6 +49,9 @@ build/lef/%.lef: build/gds/%.gds dehyst/views/lef.py
 
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
+
+build/extracted/sg13g2_%.spice: $(CONFIG)
+	signoff extract $(CONFIG) sg13g2_$*
 
 # one pool of workers over every cell and corner
 build/char/done: $(CELLS:%=build/extracted/%.spice) $(SIM)

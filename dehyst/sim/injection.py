@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dehyst.layout.generator import load_cell
+from dehyst.layout.spacing import SpacingError, nearest as nearest_net, spacings
 from dehyst.sim.characterise import full_ramp
 from dehyst.sim.corners import CornerError, read_corners, signoff_corner
 from dehyst.sim.logic import Function, LogicError
@@ -979,12 +980,8 @@ def selftest(header, corner, folder, workers=1):
 
 def node_spacing(name):
     """Nearest other internal net of every internal net, from the GDS."""
-    try:
-        from dehyst.layout import spacing
-    except ImportError:
-        return {}
-    pairs = spacing.spacings(Path("build/gds") / f"{name}.gds", name, Path("cdl") / f"{name}.cdl")
-    return spacing.nearest(pairs)
+    pairs = spacings(Path("build/gds") / f"{name}.gds", name, Path("cdl") / f"{name}.cdl")
+    return nearest_net(pairs)
 
 
 def main(argv=None):
@@ -1019,7 +1016,7 @@ def main(argv=None):
             lines = report(result, node_spacing(args.cell))
             figures = result.figures
         (folder / "injection.txt").write_text("\n".join(lines) + "\n")
-    except (CornerError, InjectionError, LogicError, SimError, KeyError) as error:
+    except (CornerError, InjectionError, LogicError, SimError, SpacingError, KeyError) as error:
         print(f"injection: {error}", file=sys.stderr)
         return 1
     for line in lines:
