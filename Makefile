@@ -26,7 +26,7 @@ VERILOG   := $(CELLS:%=build/verilog/%.v)
 LAYOUT    := $(wildcard dehyst/layout/*.py)
 SIM       := $(wildcard dehyst/sim/*.py)
 
-.PHONY: all gds lef extract kits char lib verilog views crosscheck test cases block check clean
+.PHONY: all gds lef extract kits char lib verilog views crosscheck injcheck test cases block check clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract kits lib verilog
@@ -82,6 +82,10 @@ views: lef lib verilog
 
 crosscheck: build/extracted/dh_stbuf_1.spice
 	$(PYTHON) -m dehyst.sim.crosscheck dh_stbuf_1 --corner tt
+
+# one bisected charge against direct runs at 0.9 and 1.1 times it
+injcheck: build/extracted/dh_stbuf_1.spice $(KITS)
+	$(PYTHON) -m dehyst.sim.injection dh_stbuf_1 --corner tt --netlist $< --check n1 --state A=0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -167,6 +171,7 @@ check:
 	$(call STAGE,unit tests) $(MAKE) test
 	$(call STAGE,generator cases) $(MAKE) cases
 	$(call STAGE,hysteresis cross-check) $(MAKE) crosscheck
+	$(call STAGE,injection cross-check) $(MAKE) injcheck
 	$(call STAGE,holdfix block) $(MAKE) block
 	$(call STAGE,hold study) $(MAKE) holdstudy HOLD_RUN="make check at commit $(COMMIT)"
 	$(call STAGE,signoff run) signoff run $(CONFIG)

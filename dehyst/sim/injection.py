@@ -25,6 +25,7 @@ FALL         = 50e-12           # s, pulse fall time constant
 LOWEST       = 0.1              # fC, bottom of the search range
 HIGHEST      = 1000.0           # fC, top of the search range
 HALVINGS     = 10               # log-scale bisection steps after both ends
+RUNS         = 2 + HALVINGS
 TMAX         = 2e-12            # s, largest transient step
 PULSE_AT     = 100e-12          # s
 WINDOW       = 2.5e-9           # s, observed after the pulse starts
@@ -258,19 +259,10 @@ def sense(kinds, rest, vdd):
     raise InjectionError(f"a node with diffusion {sorted(kinds)} has no sense")
 
 
-def peak_current(charge_fc):
-    return charge_fc * 1e-15 / (FALL - RISE)
-
-
 def pulse(node, direction):
     """Double-exponential current source, positive charge into the node for direction +1."""
     ends = ("0", node) if direction > 0 else (node, "0")
     return (f"ihit {ends[0]} {ends[1]} exp(0 0 {PULSE_AT:.6e} {RISE:.6e} {PULSE_AT:.6e} {FALL:.6e})")
-
-
-def plan(steps=HALVINGS):
-    """Charges of a search whose decisions are given, for checking a run's record."""
-    return 2 + steps
 
 
 def next_charge(low, high):
@@ -305,8 +297,8 @@ def judge(records, threshold):
                 high = charge
             else:
                 low = charge
-    if len(records) != plan():
-        raise InjectionError(f"the search ran {len(records)} transients, not {plan()}")
+    if len(records) != RUNS:
+        raise InjectionError(f"the search ran {len(records)} transients, not {RUNS}")
     return low, high
 
 
@@ -389,25 +381,46 @@ def instance_driven(circuit):
     return f"xdut {' '.join(nodes)} {circuit.name}"
 
 
-def search_deck(circuit, state, net, direction, header, load, vdd):
+def run_lines(circuit, net, vdd, step="$&inj_step"):
+    """One transient at the charge in inj_charge, and its record lines."""
     stop = PULSE_AT + WINDOW
-    rest_at = PULSE_AT - TMAX
-    threshold = UPSET * vdd
-    watched = circuit.gates
     node = circuit.node(net)
-    lines = head(circuit, header, load, f"injection into {circuit.name} {net}, "
-                 f"{' '.join(f'{pin}={value}' for pin, value in state)}", vdd)
+    lines = [
+        f"let inj_peak = inj_charge * 1e-15 / {FALL - RISE:.6e}",
+        f"alter @ihit[exp] = [ 0 $&inj_peak {PULSE_AT:.6e} {RISE:.6e} {PULSE_AT:.6e} {FALL:.6e} ]",
+        f"tran {TMAX / 2:.6e} {stop:.6e} 0 {TMAX:.6e}",
+        f"meas tran inj_rest find v(out) at={PULSE_AT - TMAX:.6e}",
+        f"meas tran inj_top max v(out) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        f"meas tran inj_bottom min v(out) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        f"meas tran inj_node_top max v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        f"meas tran inj_node_bottom min v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
+        "let inj_excursion = max(inj_top - inj_rest, inj_rest - inj_bottom)",
+        f"echo \"run {step} $&inj_charge $&inj_rest $&inj_top $&inj_bottom $&inj_node_top $&inj_node_bottom\"",
+    ]
+    for index, other in enumerate(circuit.gates):
+        lines += [f"meas tran inj_end{index} find v({circuit.node(other)}) at={stop - TMAX:.6e}",
+                  f"echo \"end {step} {other} $&inj_end{index}\""]
+    return lines
+
+
+def deck_top(circuit, state, net, direction, header, load, vdd):
+    lines = head(circuit, header, load, f"injection into {circuit.name} {net}, {state_text(state)}", vdd)
     lines.append(instance(circuit, state))
     if load is not None:
         lines.append(load_instance(load))
-    lines.append(pulse(node, direction))
+    lines += [pulse(circuit.node(net), direction), ".control", "set noaskquit"]
+    return lines
+
+
+def search_deck(circuit, state, net, direction, header, load, vdd):
+    """Both ends of the range, then a log-scale bisection, in one ngspice process."""
+    threshold = UPSET * vdd
+    lines = deck_top(circuit, state, net, direction, header, load, vdd)
     lines += [
-        ".control",
-        "set noaskquit",
         f"let inj_low = {LOWEST:g}",
         f"let inj_high = {HIGHEST:g}",
         "let inj_step = 0",
-        f"while inj_step < {plan()}",
+        f"while inj_step < {RUNS}",
         f"  let inj_charge = {HIGHEST:g}",
         "  if inj_step = 1",
         f"    let inj_charge = {LOWEST:g}",
@@ -415,20 +428,8 @@ def search_deck(circuit, state, net, direction, header, load, vdd):
         "  if inj_step > 1",
         "    let inj_charge = sqrt(inj_low * inj_high)",
         "  end",
-        f"  let inj_peak = inj_charge * 1e-15 / {FALL - RISE:.6e}",
-        f"  alter @ihit[exp] = [ 0 $&inj_peak {PULSE_AT:.6e} {RISE:.6e} {PULSE_AT:.6e} {FALL:.6e} ]",
-        f"  tran {TMAX / 2:.6e} {stop:.6e} 0 {TMAX:.6e}",
-        f"  meas tran inj_rest find v(out) at={rest_at:.6e}",
-        f"  meas tran inj_top max v(out) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
-        f"  meas tran inj_bottom min v(out) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
-        f"  meas tran inj_node_top max v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
-        f"  meas tran inj_node_bottom min v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
-        "  let inj_excursion = max(inj_top - inj_rest, inj_rest - inj_bottom)",
-        "  echo \"run $&inj_step $&inj_charge $&inj_rest $&inj_top $&inj_bottom $&inj_node_top $&inj_node_bottom\"",
     ]
-    for index, other in enumerate(watched):
-        lines += [f"  meas tran inj_end{index} find v({circuit.node(other)}) at={stop - TMAX:.6e}",
-                  f"  echo \"end $&inj_step {other} $&inj_end{index}\""]
+    lines += ["  " + line for line in run_lines(circuit, net, vdd)]
     lines += [
         "  if inj_step = 0",
         f"    if inj_excursion <= {threshold:.6e}",
@@ -454,6 +455,16 @@ def search_deck(circuit, state, net, direction, header, load, vdd):
         ".end",
         "",
     ]
+    return "\n".join(lines)
+
+
+def direct_deck(circuit, state, net, direction, header, load, vdd, charges):
+    """One transient at each given charge, with the search's pulse and records."""
+    lines = deck_top(circuit, state, net, direction, header, load, vdd)
+    for step, charge in enumerate(charges):
+        lines.append(f"let inj_charge = {charge:.6e}")
+        lines += run_lines(circuit, net, vdd, step=str(step))
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -511,8 +522,7 @@ def parse_levels(log, circuit, states):
     return {(states[index], net): value for (index, net), value in found.items()}
 
 
-def parse_search(log, circuit, net, state, direction, rest_levels, vdd):
-    label = f"{circuit.name} {net} at {' '.join(f'{pin}={value}' for pin, value in state)}"
+def read_runs(log, label):
     runs, ends = [], {}
     for line in log.splitlines():
         words = line.split()
@@ -527,31 +537,49 @@ def parse_search(log, circuit, net, state, direction, rest_levels, vdd):
                 ends.setdefault(int(words[1]), {})[words[2]] = float(words[3])
         except ValueError:
             raise InjectionError(f"{label}: garbled line {line!r}") from None
+    if not runs:
+        raise InjectionError(f"{label}: the run printed no record")
     if [run[0] for run in runs] != list(range(len(runs))):
         raise InjectionError(f"{label}: runs are missing or out of order")
+    return runs, ends
+
+
+def excursions(runs, ends, circuit, state, rest_levels, vdd, label):
+    """(charge, output excursion) of every run, each from a settled start and, below the limit, to a settled end."""
     threshold = UPSET * vdd
-    expected_out = rest_levels[(state, circuit.output)]
+    expected = rest_levels[(state, circuit.output)]
     records = []
-    for step, charge, rest, top, bottom, node_top, node_bottom in runs:
-        if abs(rest - expected_out) > SETTLED * vdd:
+    for step, charge, rest, top, bottom, _, _ in runs:
+        if abs(rest - expected) > SETTLED * vdd:
             raise InjectionError(f"{label}: output rests at {rest:.3f} V before the pulse, "
-                                 f"not at its operating point {expected_out:.3f} V")
+                                 f"not at its operating point {expected:.3f} V")
         excursion = max(top - rest, rest - bottom)
         records.append((charge, excursion))
-        if excursion <= threshold:
-            unsettled = [other for other, value in ends.get(step, {}).items()
-                         if abs(value - rest_levels[(state, other)]) > SETTLED * vdd]
-            if len(ends.get(step, {})) != len(circuit.gates):
-                raise InjectionError(f"{label}: run {step} printed no end levels")
-            if unsettled:
-                raise InjectionError(f"{label}: run {step} at {charge:g} fC leaves {unsettled[0]} unsettled "
-                                     f"at the end of the window")
-    low, high = judge([(charge, excursion) for charge, excursion in records], threshold)
-    deciding = next((run for run in runs if high is not None and math.isclose(run[1], high, rel_tol=1e-4)), runs[-1])
+        if excursion > threshold:
+            continue
+
+        # nothing may still be on its way to the output when the window closes
+        if len(ends.get(step, {})) != len(circuit.gates):
+            raise InjectionError(f"{label}: run {step} printed no end levels")
+        unsettled = [other for other, value in ends.get(step, {}).items()
+                     if abs(value - rest_levels[(state, other)]) > SETTLED * vdd]
+        if unsettled:
+            raise InjectionError(f"{label}: run {step} at {charge:g} fC leaves {unsettled[0]} unsettled "
+                                 f"at the end of the window")
+    return records
+
+
+def parse_search(log, circuit, net, state, direction, rest_levels, vdd):
+    label = f"{circuit.name} {net} at {state_text(state)}"
+    runs, ends = read_runs(log, label)
+    records = excursions(runs, ends, circuit, state, rest_levels, vdd, label)
+    low, high = judge(records, UPSET * vdd)
+    deciding = runs[-1]
+    if high is not None:
+        deciding = next(run for run in runs if math.isclose(run[1], high, rel_tol=1e-4))
     node_rest = rest_levels[(state, net)]
     node_top, node_bottom = deciding[5], deciding[6]
-    rise, fall = node_top - node_rest, node_rest - node_bottom
-    moved = 1 if rise > fall else -1
+    moved = 1 if node_top - node_rest > node_rest - node_bottom else -1
     out_of_range = node_top > vdd + MODEL_RANGE or node_bottom < -MODEL_RANGE
     return Hit(circuit.name, circuit.role, net, state, direction, node_rest, low, high, moved,
                out_of_range, circuit.stages.get(net))
@@ -923,10 +951,9 @@ SELFTEST_RESTORE = "1G"         # ohm
 KNOWN_ANSWERS = {
     # name: (device lines, resting pull, expected move of the hit node)
     "n_only_high": (["x1 Y VSS VSS VSS sg13_lv_nmos w=0.42u l=0.13u"], "VDD", -1),
-    "p_only_low": (["x1 Y VDD VDD VDD sg13_lv_pmos w=0.42u l=0.13u"], "VSS", 1),
-    "both_high": (["x1 Y VSS VSS VSS sg13_lv_nmos w=0.42u l=0.13u",
-                   "x2 Y VSS VDD VDD sg13_lv_pmos w=0.42u l=0.13u"], None, -1),
+    "p_only_low":  (["x1 Y VDD VDD VDD sg13_lv_pmos w=0.42u l=0.13u"], "VSS", 1),
 }
+BOTH_HIGH = "both_high"         # a stage output of the handed cell, resting high
 
 
 def selftest_netlist(folder):
@@ -936,42 +963,122 @@ def selftest_netlist(folder):
              f"r1 Y VSS {SELFTEST_RESTORE}",
              ".ends lonecap"]
     for name, (devices, pull, _) in KNOWN_ANSWERS.items():
-        lines += [f".subckt {name} Y VDD VSS", *devices, f"c1 Y VSS {SELFTEST_CAP:.6e}"]
-        if pull:
-            lines.append(f"r1 Y {pull} {SELFTEST_RESTORE}")
-        lines.append(f".ends {name}")
+        lines += [f".subckt {name} Y VDD VSS", *devices, f"c1 Y VSS {SELFTEST_CAP:.6e}",
+                  f"r1 Y {pull} {SELFTEST_RESTORE}", f".ends {name}"]
     path = Path(folder) / "selftest.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def selftest(header, corner, folder, workers=1):
-    netlist = selftest_netlist(folder)
-    lone = Circuit("lonecap", "self-test", netlist, ("Y", "VDD", "VSS"), (), "Y", "",
+def stage_output(circuit, levels, vdd):
+    """First internal net with both diffusions that rests high, and its state."""
+    for state in circuit.states():
+        for net in sorted(circuit.nets):
+            if circuit.nets[net] == {"n", "p"} and levels[(state, net)] > (1 - UPSET) * vdd:
+                return net, state
+    raise InjectionError(f"{circuit.name} has no internal net with both diffusions resting high")
+
+
+def selftest(cell, netlist, header, corner, folder, workers=1):
+    vdd = corner.vdd
+    circuits = selftest_netlist(folder)
+    lone = Circuit("lonecap", "self-test", circuits, ("Y", "VDD", "VSS"), (), "Y", "",
                    output_kinds=frozenset({"p"}), stages={"Y": 0})
-    jobs, _ = searches(lone, header, None, corner.vdd, folder, with_output=True)
-    cases = {}
-    for name in KNOWN_ANSWERS:
-        subckt = read_subckt(netlist, name)
-        case = Circuit(name, "self-test", netlist, subckt.ports, (), "Y", "",
+    jobs, _ = searches(lone, header, None, vdd, folder, with_output=True)
+    expected = {}
+    for name, (_, _, move) in KNOWN_ANSWERS.items():
+        subckt = read_subckt(circuits, name)
+        case = Circuit(name, "self-test", circuits, subckt.ports, (), "Y", "",
                        output_kinds=diffusions(subckt)["Y"], stages={"Y": 0})
-        found, _ = searches(case, header, None, corner.vdd, folder, with_output=True)
+        found, _ = searches(case, header, None, vdd, folder, with_output=True)
         jobs += found
-        cases[name] = case
+        expected[name] = move
+
+    # the third case is a real stage output, hit through the cell bench's own path
+    circuit, _ = cell_circuit(cell, netlist)
+    load = kit_load()
+    levels = resting(circuit, header, load, vdd, Path(folder) / f"{cell}_levels")
+    net, state = stage_output(circuit, levels, vdd)
+    jobs.append(Search(circuit, state, net, sense(circuit.nets[net], levels[(state, net)], vdd), Path(header),
+                       load, vdd, Path(folder) / f"{BOTH_HIGH}_{net}", levels))
+    expected[circuit.name] = -1
+
     hits = execute(jobs, workers)
-    lone_hit = hits[0]
-    exact = SELFTEST_CAP * UPSET * corner.vdd * 1e15
-    passed = sum(1 for hit in hits[1:] if hit.moved == KNOWN_ANSWERS[hit.circuit][2])
+    lone_hit, cases = hits[0], hits[1:]
+    exact = SELFTEST_CAP * UPSET * vdd * 1e15
+    passed = sum(1 for hit in cases if hit.moved == expected[hit.circuit])
     lines = [f"lone capacitor {SELFTEST_CAP * 1e15:g} fF with {SELFTEST_RESTORE} ohm: {lone_hit.shown}, "
              f"C x {UPSET:g} x VDD = {exact:.4g} fC, node {'rose' if lone_hit.moved > 0 else 'fell'}"]
-    for hit in hits[1:]:
-        wanted = KNOWN_ANSWERS[hit.circuit][2]
-        lines.append(f"{hit.circuit:<12} rests at {hit.rest:.3f} V, pulse {'raises' if hit.direction > 0 else 'lowers'}, "
+    for hit in cases:
+        wanted = expected[hit.circuit]
+        where = f"{hit.circuit} {hit.net} at {state_text(hit.state)}" if hit.role == "cell" else hit.circuit
+        lines.append(f"{where:<24} rests at {hit.rest:.3f} V, pulse {'raises' if hit.direction > 0 else 'lowers'}, "
                      f"node {'rose' if hit.moved > 0 else 'fell'}, expected to {'rise' if wanted > 0 else 'fall'}: "
                      f"{'pass' if hit.moved == wanted else 'miss'}")
     figures = {"charge_ratio": round(lone_hit.charge / exact, 4), "sense_cases": passed}
     return figures, lines
+
+
+# ==============================================================================
+# Direct runs beside a bisected charge
+# ==============================================================================
+
+CHECK_SCALES = (0.9, 1.1)
+
+
+def direct(search, charges):
+    """Output excursion at each fixed charge, with the search's deck and checks."""
+    deck = direct_deck(search.circuit, search.state, search.net, search.direction, search.header,
+                       search.load, search.vdd, charges)
+    log = run(deck, Path(search.folder).with_name(Path(search.folder).name + "_direct"),
+              cell=search.circuit.name, corner=f"{search.vdd:g} V", bench=f"direct runs at {search.net}")
+    label = f"{search.circuit.name} {search.net} at {state_text(search.state)}"
+    runs, ends = read_runs(log, label)
+    if len(runs) != len(charges):
+        raise InjectionError(f"{label}: {len(runs)} direct runs for {len(charges)} charges")
+    return excursions(runs, ends, search.circuit, search.state, search.rest_levels, search.vdd, label)
+
+
+def crosscheck(cell, netlist, net, state_words, header, corner, folder):
+    """Bisected charge of one node against direct runs at 0.9 and 1.1 times it."""
+    circuit, _ = cell_circuit(cell, netlist)
+    state = parse_state(state_words, circuit)
+    if net not in circuit.nets:
+        raise InjectionError(f"{cell} has no internal net {net}")
+    load = kit_load()
+    levels = resting(circuit, header, load, corner.vdd, Path(folder) / f"{cell}_levels")
+    search = Search(circuit, state, net, sense(circuit.nets[net], levels[(state, net)], corner.vdd),
+                    Path(header), load, corner.vdd, Path(folder) / f"{cell}_{net}", levels)
+    hit = run_search(search)
+    if hit.low is None or hit.high is None:
+        raise InjectionError(f"{cell} {net}: {hit.shown} is no bisected charge to check")
+    charges = [scale * hit.charge for scale in CHECK_SCALES]
+    records = direct(search, charges)
+    threshold = UPSET * corner.vdd
+    lines = [f"{cell} {net} at {state_text(state)}, {'raised' if search.direction > 0 else 'lowered'}: "
+             f"bisected {hit.charge:.4g} fC"]
+    upsets = []
+    for scale, (charge, excursion) in zip(CHECK_SCALES, records):
+        upsets.append(excursion > threshold)
+        lines.append(f"  {scale:g} x = {charge:.4g} fC: output moves {excursion * 1e3:.1f} mV "
+                     f"({'upset' if upsets[-1] else 'within'} {threshold * 1e3:.0f} mV)")
+    agrees = upsets == [False, True]
+    lines.append("agrees" if agrees else "disagrees: the lower charge must leave the output within the limit "
+                 "and the higher one must upset it")
+    return agrees, lines
+
+
+def parse_state(words, circuit):
+    values = {}
+    for word in words:
+        pin, _, value = word.partition("=")
+        if pin not in circuit.inputs or value not in ("0", "1"):
+            raise InjectionError(f"{circuit.name}: state {word!r} is not PIN=0 or PIN=1 of {circuit.inputs}")
+        values[pin] = int(value)
+    if set(values) != set(circuit.inputs):
+        raise InjectionError(f"{circuit.name}: a state sets every input of {circuit.inputs}")
+    return tuple((pin, values[pin]) for pin in circuit.inputs)
 
 
 # ==============================================================================
@@ -986,11 +1093,14 @@ def node_spacing(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="critical charge of a cell's internal nodes")
-    parser.add_argument("cell", help="cell name, or selftest")
+    parser.add_argument("cell")
+    parser.add_argument("--selftest", action="store_true", help="self-test circuits and one stage output of the cell")
     parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
     parser.add_argument("--corner", help="corner of the configuration; default: signoff's")
     parser.add_argument("--dir", help="run folder; default: $SIGNOFF_DIR")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
+    parser.add_argument("--check", metavar="NET", help="direct runs beside one node's bisected charge")
+    parser.add_argument("--state", nargs="*", default=[], help="PIN=VALUE of every input, with --check")
     args = parser.parse_args(argv)
     try:
         if args.corner:
@@ -998,25 +1108,32 @@ def main(argv=None):
             if args.corner not in corners:
                 raise CornerError(f"no corner {args.corner} in the configuration")
             corner = corners[args.corner]
-            folder = Path(args.dir or f"build/inj/{corner.name}/{args.cell}")
+            folder = Path(args.dir or f"build/inj/{corner.name}/{args.cell}{'_selftest' if args.selftest else ''}")
             folder.mkdir(parents=True, exist_ok=True)
             header = folder / "corner.spice"
             header.write_text(corner.header(models_folder()))
         else:
             corner = signoff_corner()
+            if "SIGNOFF_HEADER" not in os.environ or not (args.dir or "SIGNOFF_DIR" in os.environ):
+                raise CornerError("not inside a signoff bench: SIGNOFF_HEADER or SIGNOFF_DIR is not set")
             header = Path(os.environ["SIGNOFF_HEADER"])
             folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
-        if args.cell == "selftest":
-            figures, lines = selftest(header, corner, folder, args.jobs)
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            raise InjectionError("no netlist: give --netlist or run inside signoff")
+        if args.check:
+            agrees, lines = crosscheck(args.cell, netlist, args.check, args.state, header, corner, folder)
+            for line in lines:
+                print(line)
+            return 0 if agrees else 1
+        if args.selftest:
+            figures, lines = selftest(args.cell, netlist, header, corner, folder, args.jobs)
         else:
-            netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-            if not netlist:
-                raise InjectionError("no netlist: give --netlist or run inside signoff")
             result = measure_cell(args.cell, netlist, header, corner, folder, args.jobs)
             lines = report(result, node_spacing(args.cell))
             figures = result.figures
         (folder / "injection.txt").write_text("\n".join(lines) + "\n")
-    except (CornerError, InjectionError, LogicError, SimError, SpacingError, KeyError) as error:
+    except (CornerError, InjectionError, LogicError, SimError, SpacingError) as error:
         print(f"injection: {error}", file=sys.stderr)
         return 1
     for line in lines:
