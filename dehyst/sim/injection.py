@@ -28,7 +28,8 @@ HALVINGS     = 10               # log-scale bisection steps after both ends
 RUNS         = 2 + HALVINGS
 TMAX         = 2e-12            # s, largest transient step
 PULSE_AT     = 100e-12          # s
-WINDOW       = 2.5e-9           # s, observed after the pulse starts
+WINDOW_LEAST = 1e-9             # s, observed after the pulse starts
+WINDOW_DELAYS = 2               # longest delay of the run, in windows
 UPSET        = 0.1              # share of VDD the output may move
 SETTLED      = 0.05             # share of VDD every net must be back within
 MODEL_RANGE  = 0.5              # V beyond the rails the models stand for
@@ -381,9 +382,9 @@ def instance_driven(circuit):
     return f"xdut {' '.join(nodes)} {circuit.name}"
 
 
-def run_lines(circuit, net, vdd, step="$&inj_step"):
+def run_lines(circuit, net, window, step="$&inj_step"):
     """One transient at the charge in inj_charge, and its record lines."""
-    stop = PULSE_AT + WINDOW
+    stop = PULSE_AT + window
     node = circuit.node(net)
     lines = [
         f"let inj_peak = inj_charge * 1e-15 / {FALL - RISE:.6e}",
@@ -412,7 +413,7 @@ def deck_top(circuit, state, net, direction, header, load, vdd):
     return lines
 
 
-def search_deck(circuit, state, net, direction, header, load, vdd):
+def search_deck(circuit, state, net, direction, header, load, vdd, window=WINDOW_LEAST):
     """Both ends of the range, then a log-scale bisection, in one ngspice process."""
     threshold = UPSET * vdd
     lines = deck_top(circuit, state, net, direction, header, load, vdd)
@@ -429,7 +430,7 @@ def search_deck(circuit, state, net, direction, header, load, vdd):
         "    let inj_charge = sqrt(inj_low * inj_high)",
         "  end",
     ]
-    lines += ["  " + line for line in run_lines(circuit, net, vdd)]
+    lines += ["  " + line for line in run_lines(circuit, net, window)]
     lines += [
         "  if inj_step = 0",
         f"    if inj_excursion <= {threshold:.6e}",
@@ -458,12 +459,12 @@ def search_deck(circuit, state, net, direction, header, load, vdd):
     return "\n".join(lines)
 
 
-def direct_deck(circuit, state, net, direction, header, load, vdd, charges):
+def direct_deck(circuit, state, net, direction, header, load, vdd, charges, window=WINDOW_LEAST):
     """One transient at each given charge, with the search's pulse and records."""
     lines = deck_top(circuit, state, net, direction, header, load, vdd)
     for step, charge in enumerate(charges):
         lines.append(f"let inj_charge = {charge:.6e}")
-        lines += run_lines(circuit, net, vdd, step=str(step))
+        lines += run_lines(circuit, net, window, step=str(step))
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -612,11 +613,12 @@ class Search:
     vdd: float
     folder: Path
     rest_levels: dict
+    window: float = WINDOW_LEAST
 
 
 def run_search(search):
     deck = search_deck(search.circuit, search.state, search.net, search.direction, search.header,
-                       search.load, search.vdd)
+                       search.load, search.vdd, search.window)
     log = run(deck, search.folder, cell=search.circuit.name, corner=f"{search.vdd:g} V",
               bench=f"injection at {search.net}")
     return parse_search(log, search.circuit, search.net, search.state, search.direction,
@@ -638,7 +640,7 @@ def resting(circuit, header, load, vdd, folder):
     return levels
 
 
-def searches(circuit, header, load, vdd, folder, with_output=False):
+def searches(circuit, header, load, vdd, folder, with_output=False, window=WINDOW_LEAST):
     """One search a node and input state, each with the sense of its diffusion."""
     levels = resting(circuit, header, load, vdd, Path(folder) / f"{circuit.name}_levels")
     found, bare = [], []
@@ -651,7 +653,7 @@ def searches(circuit, header, load, vdd, folder, with_output=False):
             direction = sense(kinds, levels[(state, net)], vdd)
             name = "_".join([circuit.name, net] + [f"{pin}{value}" for pin, value in state])
             found.append(Search(circuit, state, net, direction, Path(header), load, vdd,
-                                Path(folder) / name, levels))
+                                Path(folder) / name, levels, window))
     return found, sorted(set(bare))
 
 
@@ -853,6 +855,7 @@ class Result:
     hits: list
     bare: list
     figures: dict
+    window: float
     seconds: float
 
 
@@ -878,6 +881,15 @@ def ratios(cell_hits, reference_hits, chain_hits, groups):
     return min(kit), min(chain)
 
 
+def observed(groups, delays):
+    """Window after the pulse, twice the longest delay of the circuits hit and at least WINDOW_LEAST."""
+    longest = 0.0
+    for group in groups:
+        longest = max(longest, group.delay, delays[("chain", group.chain)],
+                      delays.get(("gate", group.reference), 0.0))
+    return max(WINDOW_LEAST, WINDOW_DELAYS * longest)
+
+
 def measure_cell(name, netlist, header, corner, folder, workers=1, kits=KIT_NETLISTS):
     started = time.monotonic()
     circuit, cell = cell_circuit(name, netlist)
@@ -886,16 +898,17 @@ def measure_cell(name, netlist, header, corner, folder, workers=1, kits=KIT_NETL
     delays, chains = choose(circuit, cell, groups, header, corner.vdd, folder, kits)
     references = {group.reference: kit_circuit(group.reference, kits) for group in groups}
     bare_reference = any(not reference.nets for reference in references.values())
+    window = observed(groups, delays)
     jobs, bare = [], []
-    found, missing = searches(circuit, header, load, corner.vdd, folder, with_output=bare_reference)
+    found, missing = searches(circuit, header, load, corner.vdd, folder, bare_reference, window)
     jobs += found
     bare += [(name, net) for net in missing]
     for reference in references.values():
-        found, missing = searches(reference, header, load, corner.vdd, folder, with_output=not reference.nets)
+        found, missing = searches(reference, header, load, corner.vdd, folder, not reference.nets, window)
         jobs += found
         bare += [(reference.name, net) for net in missing]
     for stages in sorted({group.chain for group in groups}):
-        found, missing = searches(chains[stages], header, load, corner.vdd, folder)
+        found, missing = searches(chains[stages], header, load, corner.vdd, folder, False, window)
         jobs += found
         bare += [(chains[stages].name, net) for net in missing]
     hits = execute(jobs, workers)
@@ -904,7 +917,7 @@ def measure_cell(name, netlist, header, corner, folder, workers=1, kits=KIT_NETL
                                     [hit for hit in hits if hit.role == "chain"], groups)
     figures = {"qcrit_fc": round(min(least(cell_hits).charge, HIGHEST), 3),
                "kit_ratio": round(kit_ratio, 4), "chain_ratio": round(chain_ratio, 4)}
-    return Result(name, groups, hits, bare, figures, time.monotonic() - started)
+    return Result(name, groups, hits, bare, figures, window, time.monotonic() - started)
 
 
 def state_text(state):
@@ -937,6 +950,7 @@ def report(result, spacing=None):
         lines.append(f"{circuit:<22} {net:<8} not hit, it has no diffusion")
     weakest = least([hit for hit in result.hits if hit.role == "cell"])
     lines += ["", f"least: {weakest.net} at {state_text(weakest.state)}, {weakest.shown}",
+              f"window after the pulse: {result.window * 1e12:.0f} ps",
               f"injection time: {result.seconds:.1f} s"]
     return lines
 
@@ -1030,7 +1044,7 @@ CHECK_SCALES = (0.9, 1.1)
 def direct(search, charges):
     """Output excursion at each fixed charge, with the search's deck and checks."""
     deck = direct_deck(search.circuit, search.state, search.net, search.direction, search.header,
-                       search.load, search.vdd, charges)
+                       search.load, search.vdd, charges, search.window)
     log = run(deck, Path(search.folder).with_name(Path(search.folder).name + "_direct"),
               cell=search.circuit.name, corner=f"{search.vdd:g} V", bench=f"direct runs at {search.net}")
     label = f"{search.circuit.name} {search.net} at {state_text(search.state)}"
