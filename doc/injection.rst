@@ -1,0 +1,99 @@
+=====================
+Critical charge bench
+=====================
+
+A particle strike on a diffusion collects charge on the net of that
+diffusion, and the cell fails when its output moves far enough to be taken
+for a data change. The injection bench (dehyst/sim/injection.py) finds the
+least charge that does this on every internal net of a cell's extracted
+netlist, and sets it beside the same figure for the kit cell that the dehyst
+cell replaces and for a chain of kit inverters of equal delay.
+
+
+1. Method
+=========
+
+Every internal net of the netlist that signoff hands over is hit in every
+input state, each setting of S included. The strike is a double-exponential
+current (ngspice EXP source, 5 ps rise and 50 ps fall time constants), so a
+peak current I carries the charge I x 45 ps. A net that carries only p+
+diffusion is raised, a net with only n+ diffusion is lowered, and a net with
+both is pushed towards the rail it does not rest at, as read from an
+operating point of the state. A net with no diffusion is listed and not hit.
+
+The output drives the D input of a kit sg13g2_dfrbp_1 (clock low, reset
+high), taken from its ``signoff extract`` netlist. A strike fails the cell
+when the output moves more than 10 % of the corner's VDD from the level it
+holds just before the pulse (120 mV at tt, 108 mV at ss).
+
+Each net and state is searched in one ngspice process. The top of the range
+(1000 fC) runs first and the bottom (0.1 fC) second. A net that the top
+charge does not upset reads "> 1000 fC" and one that the bottom charge upsets
+reads "< 0.1 fC". Otherwise ten log-scale halvings follow, which leave a
+bracket of 0.9 %, and the critical charge is its geometric mean. Every
+transient takes a largest step of 2 ps. The bench checks the record of every
+run. The output must rest at its operating point before the pulse, each
+charge must be the one that the search asks for, and a run that leaves the
+output within the limit must end with every internal net that drives a gate
+back within 5 % of VDD of its resting level, so that no disturbance is still
+on its way to the output. A net that leaves the range from -0.5 V to
+VDD + 0.5 V is marked, because the models hold only inside it.
+
+The window after the pulse is twice the longest delay of the circuits hit in
+the run, and at least 1 ns. A stack node behind a source follower (nmid of a
+Schmitt stage, for example) recovers over nanoseconds without driving any
+gate, so only gate-driving nets are held to the settling check.
+
+
+2. Comparison circuits
+======================
+
+The kit reference and the chain are measured in the same run as the cell,
+at the same corner and under the same load. For a buffer or delay cell the
+reference is the kit delay gate (sg13g2_dlygate4sd1_1, sd2_1 or sd3_1)
+nearest in delay at the Verilog grid point (input slew 0.0966 ns, load
+0.0234 pF, the mean of the rising and falling 50 % delays). For a logic
+cell it is the kit cell of the same function (sg13g2_nand2_1 for
+dh_stnand2_1). A cell with a setting picks its reference and chain for each
+setting from that setting's delay, and its ratio is the least over the
+settings of its least charge in that setting over the reference's. The chain
+is sg13g2_inv_1 stages with the cell's polarity, at least two stages, with
+the stage count nearest the cell's delay. It is hit at its last internal
+node, and the kit reference at every internal node in every state. Where a
+reference has no internal node the outputs of the cell and the reference are
+hit as well.
+
+The bench prints ``qcrit_fc`` (the cell's least charge over nets and states),
+``kit_ratio`` (the cell's least charge over its reference's) and
+``chain_ratio`` (over the chain's). The locked rows hold ``kit_ratio`` to at
+least 1.0 at tt and ss, and print ``chain_ratio`` as a stretch goal.
+
+
+3. Self-test
+============
+
+The bench ``inj_selftest`` runs the same pulse, sense and search code on
+circuits with known answers before any cell figure is read. A 10 fF
+capacitor with a 1 GOhm restoring resistor must give C x 0.1 x VDD within
+2 % (``charge_ratio``). Three cases must move their node the way the sense
+rule says (``sense_cases``): a node with only n+ diffusion resting high
+(an off NMOS drain pulled to VDD) must fall, a node with only p+ diffusion
+resting low (an off PMOS drain pulled to VSS) must rise, and a stage output
+of dh_stbuf_1 with both diffusions resting high (n1 with A low) must fall.
+The third case uses the netlist that signoff hands the bench, because a
+signoff bench must measure a cell of the library. The planted fault F4 turns
+the current source round and must fail ``sense_cases``.
+
+
+4. Cross-checks
+===============
+
+The charge figure is checked against a hand calculation by the lone
+capacitor of the self-test. The search is checked by direct runs
+(``make injcheck``): dh_stbuf_1's n1 with A low is bisected at tt, and the
+same deck is run at 0.9 and 1.1 times the result. The first must leave the
+output within the limit and the second must upset it. Node spacings are the
+least Activ-to-Activ distance between the diffusions of two internal nets,
+read from the GDS with klayout.db after its nets are named by a match to the
+CDL (dehyst/layout/spacing.py). One pair of dh_stbuf_1 is worked by hand from
+the GDS coordinates in tests/test_spacing.py.

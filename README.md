@@ -27,9 +27,8 @@ netlist that `signoff extract` writes, on the kit's 7 x 7 grid of input slew
 and load. The fast corner is where hold is checked. The LEF gives each
 input's gate area and each output's diffusion area for antenna repair,
 traced from the layout (doc/cells.rst, Section 5). doc/cells.rst gives each
-cell's devices and how they were sized. The other cells of the library, the
-datasheets and the injection testbench are not built yet, and each is a row
-of signoff/pending.
+cell's devices and how they were sized. The other cells of the library and
+the datasheets are not built yet, and each is a row of signoff/pending.
 
 dh_pdly2_1 passes A through one Schmitt stage while its static select S is
 low and through two while S is high. S has no timing arc, so S must be held
@@ -149,7 +148,7 @@ packages in requirements.txt, GNU make, OpenROAD-flow-scripts in
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
 | `make`       | builds every cell: GDS, LEF, the `signoff extract` netlist, characterisation, Liberty and Verilog |
-| `make check` | the full build, unit tests, the generator cases, the hysteresis cross-check, the holdfix block and its hold study, then `signoff run signoff/dehyst.toml` |
+| `make check` | the full build, unit tests, the generator cases, the hysteresis and injection cross-checks, the holdfix block and its hold study, then `signoff run signoff/dehyst.toml` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. While
 signoff/pending holds a row, the last line is SIGNOFF OPEN at best.
@@ -159,7 +158,11 @@ Partial targets serve the fault builds: `make gds`, `make lef` and
 `make verilog` run the characterisation and write the views into build/.
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 ones after a change, and `make crosscheck` compares a slow triangular
-transient on dh_stbuf_1 with its DC sweep.
+transient on dh_stbuf_1 with its DC sweep. `make kits` extracts the kit
+cells that the injection bench loads and compares with (sg13g2_dfrbp_1,
+sg13g2_inv_1, sg13g2_nand2_1 and the three sg13g2_dlygate4sd cells) into
+build/extracted/, and `make injcheck` runs one node's bisected critical
+charge against direct runs at 0.9 and 1.1 times it.
 
 `make block` places and routes the holdfix block in build/block/holdfix/
 with as many cores as `nproc` gives, and `make holdstudy` runs OpenSTA on it
@@ -182,7 +185,7 @@ The repository keeps each view where the kit keeps its own, as listed below.
 |----------------|--------------------------------------------------------------|
 | dehyst/layout/ | rule table, row object, generator parts (doc/generator.rst)   |
 | dehyst/cells/  | one description a cell: devices, W/L, nets, stick order, function |
-| dehyst/sim/    | ngspice runner, characterisation, hysteresis bench, cross-check |
+| dehyst/sim/    | ngspice runner, characterisation, hysteresis and injection benches, cross-check |
 | dehyst/views/  | LEF, Liberty and Verilog writers                              |
 | dehyst/doc/    | hold table writer and the netlist copy with wires            |
 | block/holdfix/ | block netlist, SDC, flow configuration, OpenSTA script        |
