@@ -19,8 +19,11 @@ VDD = 1.2
 LIMIT = injection.UPSET * VDD
 
 
+SPREAD = 1.004                  # half a bracket of the search
+
+
 def hit(circuit, net, charge, state=(("A", 0),), role="cell"):
-    low, high = (charge / 1.004, charge * 1.004) if math.isfinite(charge) else (HIGHEST, None)
+    low, high = (charge / SPREAD, charge * SPREAD) if math.isfinite(charge) else (HIGHEST, None)
     return Hit(circuit, role, net, state, -1, 1.2, low, high, -1, False, 1)
 
 
@@ -66,7 +69,7 @@ def test_least_of_nothing_fails():
 
 
 def group(reference="sg13g2_dlygate4sd1_1", chain=4, states=((("A", 0),), (("A", 1),))):
-    return Group((), list(states), 200e-12, reference, chain)
+    return Group((), list(states), delay=200e-12, reference=reference, chain=chain)
 
 
 def test_kit_ratio_takes_least_of_both_circuits():
@@ -77,8 +80,8 @@ def test_kit_ratio_takes_least_of_both_circuits():
     for cell_order in (cell, cell[::-1]):
         for kit_order in (kit, kit[::-1]):
             kit_ratio, chain_ratio = ratios(cell_order, kit_order, chain, [group()])
-            assert kit_ratio == pytest.approx(12.0 / 11.0)
-            assert chain_ratio == pytest.approx(12.0 / 18.0)
+            assert kit_ratio == pytest.approx(12.0 / 11.0 / SPREAD ** 2)
+            assert chain_ratio == pytest.approx(12.0 / 18.0 / SPREAD ** 2)
 
 
 def test_kit_ratio_takes_worst_setting_in_either_order():
@@ -86,10 +89,33 @@ def test_kit_ratio_takes_worst_setting_in_either_order():
     cell = [hit("dh_p", "sel", 9.0, state=zero), hit("dh_p", "sel", 8.0, state=one)]
     kit = [hit("sd2", "net3", 11.0, role="kit reference"), hit("sd3", "net3", 8.5, role="kit reference")]
     chain = [hit("chain10", "s9", 18.0, role="chain"), hit("chain16", "s15", 18.0, role="chain")]
-    groups = [Group((("S", 0),), [zero], 0, "sd2", 10), Group((("S", 1),), [one], 0, "sd3", 16)]
+    groups = [Group((("S", 0),), [zero], reference="sd2", chain=10),
+              Group((("S", 1),), [one], reference="sd3", chain=16)]
     for order in (groups, groups[::-1]):
         kit_ratio, _ = ratios(cell, kit, chain, order)
-        assert kit_ratio == pytest.approx(9.0 / 11.0)
+        assert kit_ratio == pytest.approx(9.0 / 11.0 / SPREAD ** 2)
+
+
+def test_ratio_uses_the_safe_end_of_each_bracket():
+    cell = [Hit("dh_x", "cell", "n1", (("A", 0),), -1, 1.2, 10.0, 10.1, -1, False, 1)]
+    kit = [Hit("sd1", "kit reference", "net1", (("A", 0),), -1, 1.2, 9.95, 10.05, -1, False, 3)]
+    chain = [hit("chain4", "s3", 18.0, role="chain")]
+    kit_ratio, _ = ratios(cell, kit, chain, [group("sd1")])
+    assert kit_ratio == pytest.approx(10.0 / 10.05)
+    assert kit_ratio < 1.0
+
+
+def test_cell_below_the_range_gives_ratio_zero():
+    cell = [Hit("dh_x", "cell", "n1", (("A", 0),), -1, 1.2, None, LOWEST, -1, False, 1)]
+    kit = [hit("sd1", "net1", 11.0, role="kit reference")]
+    assert ratios(cell, kit, [hit("chain4", "s3", 18.0, role="chain")], [group("sd1")])[0] == 0.0
+
+
+def test_cell_above_the_range_counts_the_top_of_the_range():
+    cell = [hit("dh_x", "pmid", math.inf)]
+    kit = [hit("sd1", "net1", 11.0, role="kit reference")]
+    kit_ratio, _ = ratios(cell, kit, [hit("chain4", "s3", 18.0, role="chain")], [group("sd1")])
+    assert kit_ratio == pytest.approx(HIGHEST / (11.0 * SPREAD))
 
 
 def test_ratio_against_a_reference_without_upset_fails():

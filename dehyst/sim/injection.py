@@ -497,6 +497,16 @@ class Hit:
         return math.sqrt(self.low * self.high)
 
     @property
+    def lower(self):
+        """Charge known to leave the output within the limit, 0 below the range."""
+        return 0.0 if self.low is None else self.low
+
+    @property
+    def upper(self):
+        """Charge known to upset the output, math.inf above the range."""
+        return math.inf if self.high is None else self.high
+
+    @property
     def shown(self):
         if self.high is None:
             return f"> {HIGHEST:g} fC, no upset"
@@ -767,6 +777,7 @@ class Group:
     states: list
     delay: float = 0.0
     reference: str = ""
+    gate: str = ""                  # nearest kit delay gate, printed beside a logic cell
     chain: int = 0
 
 
@@ -812,7 +823,7 @@ def choose(circuit, cell, groups, header, vdd, folder, kits):
             if not set(group.setting) <= set(held):
                 continue
             entries.append((("cell", index), circuit, driven, held))
-    gates = {name: kit_circuit(name, kits) for name in DELAY_GATES} if same is None else {}
+    gates = {name: kit_circuit(name, kits) for name in DELAY_GATES}
     for name, gate in gates.items():
         entries.append((("gate", name), gate, "A", ()))
     ends = chain_lengths(invert)
@@ -844,7 +855,8 @@ def choose(circuit, cell, groups, header, vdd, folder, kits):
     gate_delays = {name: delays[("gate", name)] for name in gates}
     for group in groups:
         group.chain = nearest(group.delay, chain_delays)
-        group.reference = same if same else nearest(group.delay, gate_delays)
+        group.gate = nearest(group.delay, gate_delays)
+        group.reference = same or group.gate
     return delays, chains
 
 
@@ -867,17 +879,26 @@ def least(hits):
 
 
 def ratios(cell_hits, reference_hits, chain_hits, groups):
+    """Least over settings of the cell's lower bound over the comparison's upper bound.
+
+    Each bound is the bracket end on the safe side, so a ratio of 1.0 or more holds
+    whatever the bisection left inside its brackets.
+    """
     kit, chain = [], []
     for group in groups:
         mine = [hit for hit in cell_hits if hit.state in group.states]
         theirs = [hit for hit in reference_hits if hit.circuit == group.reference]
         links = [hit for hit in chain_hits if hit.circuit == f"chain{group.chain}"]
-        cell_charge = min(least(mine).charge, HIGHEST)
+        if not mine:
+            raise InjectionError(f"no node of the cell was hit with {state_text(group.setting)}")
+        cell_bound = min(hit.lower for hit in mine)
         for name, hits, into in ((group.reference, theirs, kit), (f"chain{group.chain}", links, chain)):
-            their = least(hits).charge
+            if not hits:
+                raise InjectionError(f"{name} was not hit")
+            their = min(hit.upper for hit in hits)
             if math.isinf(their):
                 raise InjectionError(f"{name} did not upset within {HIGHEST:g} fC, so no ratio can be formed")
-            into.append(cell_charge / their)
+            into.append(cell_bound / their)
     return min(kit), min(chain)
 
 
@@ -886,7 +907,7 @@ def observed(groups, delays):
     longest = 0.0
     for group in groups:
         longest = max(longest, group.delay, delays[("chain", group.chain)],
-                      delays.get(("gate", group.reference), 0.0))
+                      delays.get(("gate", group.reference), 0.0), delays[("gate", group.gate)])
     return max(WINDOW_LEAST, WINDOW_DELAYS * longest)
 
 
@@ -897,6 +918,7 @@ def measure_cell(name, netlist, header, corner, folder, workers=1, kits=KIT_NETL
     groups = groups_of(circuit, list(cell.settings))
     delays, chains = choose(circuit, cell, groups, header, corner.vdd, folder, kits)
     references = {group.reference: kit_circuit(group.reference, kits) for group in groups}
+    references |= {group.gate: kit_circuit(group.gate, kits) for group in groups}
     bare_reference = any(not reference.nets for reference in references.values())
     window = observed(groups, delays)
     jobs, bare = [], []
@@ -928,8 +950,9 @@ def report(result, spacing=None):
     spacing = spacing or {}
     lines = []
     for group in result.groups:
+        gate = "" if group.gate == group.reference else f", nearest delay gate {group.gate}"
         lines.append(f"setting {state_text(group.setting)}: delay {group.delay * 1e12:.1f} ps, "
-                     f"kit reference {group.reference}, chain of {group.chain} {INVERTER}")
+                     f"kit reference {group.reference}{gate}, chain of {group.chain} {INVERTER}")
     lines.append("")
     lines.append(f"{'circuit':<22} {'node':<8} {'state':<10} {'sense':<6} {'stages':>6}  "
                  f"{'nearest net':<16} {'charge':<22} note")
@@ -948,9 +971,11 @@ def report(result, spacing=None):
                      f"{hit.shown:<22} {'; '.join(notes)}")
     for circuit, net in result.bare:
         lines.append(f"{circuit:<22} {net:<8} not hit, it has no diffusion")
-    weakest = least([hit for hit in result.hits if hit.role == "cell"])
-    lines += ["", f"least: {weakest.net} at {state_text(weakest.state)}, {weakest.shown}",
-              f"window after the pulse: {result.window * 1e12:.0f} ps",
+    lines.append("")
+    for circuit in dict.fromkeys(hit.circuit for hit in result.hits):
+        weakest = least([hit for hit in result.hits if hit.circuit == circuit])
+        lines.append(f"least of {circuit}: {weakest.net} at {state_text(weakest.state)}, {weakest.shown}")
+    lines += [f"window after the pulse: {result.window * 1e12:.0f} ps",
               f"injection time: {result.seconds:.1f} s"]
     return lines
 
