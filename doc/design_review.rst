@@ -722,3 +722,128 @@ row says otherwise.
      - tests/test_layout.py (each refusal at the limit and one step past),
        tests/test_held_rules.py
      - covered
+
+
+9. Review of the injection bench
+================================
+
+The injection bench was reviewed from the specification and the bench's own
+document (doc/injection.rst) alone, before its sign-off run. The reviewer
+filed the eleven findings of Table 9 and found the sense rule, the limit of
+10 % of each corner's VDD, the search and the self-test sound.
+
+.. list-table:: Table 9. Findings I1 to I11.
+   :header-rows: 1
+   :widths: 6 8 30 30 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - I1
+     - high
+     - No time budget was written, and the comparison circuits are hit in
+       every run. Twelve cells could take over an hour on one core.
+     - signoff runs each bench alone, so the comparison circuits cannot be
+       shared between runs. Each search runs in one ngspice process, nets
+       above the range cost one transient, and the window after the pulse
+       follows the longest delay of the run. The measured time of every
+       bench is printed in its table and the CI stage time is reported.
+       Trimming the searches before the second-release cells is left to
+       that step.
+     - the injection time line of every bench table and the signoff run
+       stage of CI
+     - open for twelve cells, measured for four
+   * - I2
+     - high
+     - The netlists of the kit reference and the chain were not named. A
+       schematic reference would lack wiring capacitance and read soft.
+     - Every kit circuit comes from its ``signoff extract`` netlist, made
+       by ``make kits``.
+     - Makefile target kits, tests/test_injection.py (chain built from the
+       extracted sg13g2_inv_1)
+     - covered
+   * - I3
+     - medium
+     - A run that fails the settling check had no defined result.
+     - It stops the bench, which fails the rows, and is never counted as
+       an upset or a pass.
+     - tests/test_injection.py (garbled, silent and out-of-order records
+       fail)
+     - covered
+   * - I4
+     - medium
+     - The self-test's corners, the capacitor's strike direction and its
+       load were not stated.
+     - The self-test rows hold at tt and ss, and the capacitor is struck as
+       a p+ node with no load but its resistor.
+     - tests/test_injection.py (self-test at tt and ss), rows
+       selftest_charge and selftest_sense
+     - covered
+   * - I5
+     - medium
+     - If the expected directions came from the sense rule, an inverted rule
+       would agree with itself.
+     - The expected direction of each known-answer case is written in the
+       bench, and F4 turns the current source round.
+     - fault F4 in the faults check
+     - covered
+   * - I6
+     - medium
+     - A floating stack node rests where the operating point's leakage puts
+       it, while in a chip it rests where the input history left it, so one
+       history is measured.
+     - No fix. Only nets with both diffusions take their sense from the
+       resting level, and no such net of the four cells floats in any state.
+       The charge of a floating n+ or p+ node can still depend on its
+       history, and this is not measured.
+     - none
+     - open
+   * - I7
+     - low
+     - The document called the EXP amplitude the peak current.
+     - Reworded. The lone capacitor checks the injected charge against
+       C x 0.1 x VDD at tt and ss.
+     - row selftest_charge
+     - covered
+   * - I8
+     - low
+     - A true ratio just under 1.0 could pass inside the bisection's
+       0.9 % bracket.
+     - Each ratio divides the lower end of the cell's bracket by the upper
+       end of the comparison's.
+     - tests/test_injection.py (a ratio whose geometric means give 1.0
+       reads below 1.0)
+     - covered
+   * - I9
+     - low
+     - At 1000 fC almost every net leaves the models' range, and the run
+       may not converge.
+     - The range is the specification's. Only the least upsetting run is
+       marked, and a run that ngspice does not finish stops the bench.
+     - tests/test_injection.py (capacitors just past each end of the range)
+     - covered
+   * - I10
+     - low
+     - R5.5 reports every cell beside the nearest kit delay gate, and a logic
+       cell was compared only with its same-function cell.
+     - A logic cell also prints the least charge of its nearest delay gate,
+       which gates nothing.
+     - the table of inj_dh_stnand2_1
+     - covered
+   * - I11
+     - low
+     - The chain is hit only at its last internal node, and the spacing
+       module matches the layout to the CDL itself.
+     - The chain's stages are equal, so the node that drives the loaded
+       output is taken, as the plan's budget asks, and the chain's figure
+       gates nothing. signoff's LVS correspondence is not a file the
+       project may read, so the spacing module names nets by its own match.
+     - tests/test_spacing.py
+     - covered as designed
+
+The reviewer also asked whether a longer pulse would change the ratios,
+because a Schmitt stage filters by width. Only the specification's pulse
+(5 ps and 50 ps) is run.

@@ -15,14 +15,17 @@ cell replaces and for a chain of kit inverters of equal delay.
 
 Every internal net of the netlist that signoff hands over is hit in every
 input state, each setting of S included. The strike is a double-exponential
-current (ngspice EXP source, 5 ps rise and 50 ps fall time constants), so a
-peak current I carries the charge I x 45 ps. A net that carries only p+
+current (ngspice EXP source with both delays equal, 5 ps rise and 50 ps fall
+time constants), so an amplitude I carries the charge I x 45 ps. The peak
+current is about 0.70 I. A net that carries only p+
 diffusion is raised, a net with only n+ diffusion is lowered, and a net with
 both is pushed towards the rail it does not rest at, as read from an
 operating point of the state. A net with no diffusion is listed and not hit.
 
 The output drives the D input of a kit sg13g2_dfrbp_1 (clock low, reset
-high), taken from its ``signoff extract`` netlist. A strike fails the cell
+high). The flip-flop, the kit references and the inverters of the chain are
+all taken from their ``signoff extract`` netlists, as the cell is, so every
+circuit carries its wiring capacitance. A strike fails the cell
 when the output moves more than 10 % of the corner's VDD from the level it
 holds just before the pulse (120 mV at tt, 108 mV at ss).
 
@@ -36,8 +39,12 @@ run. The output must rest at its operating point before the pulse, each
 charge must be the one that the search asks for, and a run that leaves the
 output within the limit must end with every internal net that drives a gate
 back within 5 % of VDD of its resting level, so that no disturbance is still
-on its way to the output. A net that leaves the range from -0.5 V to
-VDD + 0.5 V is marked, because the models hold only inside it.
+on its way to the output. A run that breaks any of these, or that ngspice
+does not finish, stops the bench, so it is never counted as an upset or as
+a pass. A net that leaves the range from -0.5 V to VDD + 0.5 V in the least
+upsetting run is marked, because the models hold only inside it. The top of
+the range drives nearly every net out of it, so the mark means something only
+beside a finite charge.
 
 The window after the pulse is twice the longest delay of the circuits hit in
 the run, and at least 1 ns. A stack node behind a source follower (nmid of a
@@ -65,7 +72,12 @@ hit as well.
 
 The bench prints ``qcrit_fc`` (the cell's least charge over nets and states),
 ``kit_ratio`` (the cell's least charge over its reference's) and
-``chain_ratio`` (over the chain's). The locked rows hold ``kit_ratio`` to at
+``chain_ratio`` (over the chain's). Each ratio divides the lower end of the
+cell's bracket by the upper end of the comparison's, so it holds whatever the
+search left inside the brackets. A cell net below the range gives a ratio of
+0, and a comparison circuit that no charge in the range upsets stops the
+bench. A logic cell also prints the least charge of the nearest kit delay
+gate, which gates nothing. The locked rows hold ``kit_ratio`` to at
 least 1.0 at tt and ss, and print ``chain_ratio`` as a stretch goal.
 
 
@@ -74,14 +86,16 @@ least 1.0 at tt and ss, and print ``chain_ratio`` as a stretch goal.
 
 The bench ``inj_selftest`` runs the same pulse, sense and search code on
 circuits with known answers before any cell figure is read. A 10 fF
-capacitor with a 1 GOhm restoring resistor must give C x 0.1 x VDD within
-2 % (``charge_ratio``). Three cases must move their node the way the sense
+capacitor with a 1 GOhm restoring resistor and no other load is struck as a
+p+ node and must give C x 0.1 x VDD within 2 % (``charge_ratio``). Its
+rows hold at tt and ss. Three cases must move their node the way the sense
 rule says (``sense_cases``): a node with only n+ diffusion resting high
 (an off NMOS drain pulled to VDD) must fall, a node with only p+ diffusion
 resting low (an off PMOS drain pulled to VSS) must rise, and a stage output
 of dh_stbuf_1 with both diffusions resting high (n1 with A low) must fall.
-The third case uses the netlist that signoff hands the bench, because a
-signoff bench must measure a cell of the library. The planted fault F4 turns
+The expected direction of each case is written in the bench and never taken
+from the sense rule. The third case uses the netlist that signoff hands the
+bench, because a signoff bench must measure a cell of the library. The planted fault F4 turns
 the current source round and must fail ``sense_cases``.
 
 
