@@ -14,7 +14,11 @@ cell replaces and for a chain of kit inverters of equal delay.
 =========
 
 Every internal net of the netlist that signoff hands over is hit in every
-input state, each setting of S included. The strike is a double-exponential
+input state, each setting of S included. Identical stages of a cell may be
+hit once, on the stage nearest the output, but none of the drawn cells has
+two. The two Schmitt stages of dh_pdly2_1 have equal devices, but n1 also
+drives the inverter to the second stage and is selected with S low, so
+every net of the four cells is hit. The strike is a double-exponential
 current (ngspice EXP source with both delays equal, 5 ps rise and 50 ps fall
 time constants), so an amplitude I carries the charge I x 45 ps. The peak
 current is about 0.70 I. A net that carries only p+
