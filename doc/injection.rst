@@ -115,3 +115,44 @@ least Activ-to-Activ distance between the diffusions of two internal nets,
 read from the GDS with klayout.db after its nets are named by a match to the
 CDL (dehyst/layout/spacing.py). One pair of dh_stbuf_1 is worked by hand from
 the GDS coordinates in tests/test_spacing.py.
+
+
+5. Sizing of the last Schmitt stage
+===================================
+
+The least charge of a buffer is set by the output of its Schmitt stage, and
+that of a delay cell by the last Schmitt stage, so two sizings of that stage
+were drawn beside each of dh_stbuf_1 and dh_stdly2_1, passed the kit DRC and
+LVS, and were run through this bench and the hysteresis bench. The variants
+are kept on the branch sizing (commits bd4eb97 and 3a0ea2a for dh_stbuf_1,
+c0c5be0 and fa40d7d for dh_stdly2_1) and were run with the bench of commit
+8979600, whose ratios are the geometric means of the brackets. Table 1 gives
+the results.
+
+.. table:: Table 1. Sizings of the last Schmitt stage (tt / ss).
+
+   ============  ===================================  =====  ===========  ===============  ===============  ===============  ==========
+   Cell          Sizing                               Sites  Delay (ps)   Least (fC)       kit_ratio        chain_ratio      Margin (mV)
+   ============  ===================================  =====  ===========  ===============  ===============  ===============  ==========
+   dh_stbuf_1    as drawn                             8      188.6/274.7  12.2/8.94        1.084/1.075      0.679/0.717      64.5
+   dh_stbuf_1    stage 1.5 x, two fingers             11     176.7/256.2  16.9/12.1        1.499/1.459      0.939/0.973      64.5
+   dh_stbuf_1    P3 and N3 1.5 x                      8      195.3/284.2  12.5/9.18        1.104/1.104      0.692/0.737      88.5
+   dh_stdly2_1   as drawn                             15     476.2/720.0  11.5/7.81        1.286/1.155      0.638/0.626      54.5
+   dh_stdly2_1   P4, P5, N4, N5 1.5 x, P6 1.12 um     18     558.5/848.0  16.9/11.6        1.894/1.715      0.939/0.931      43.5
+   dh_stdly2_1   P6 1.12 um, N6 0.675 um              15     484.1/732.2  11.6/7.95        1.298/1.176      0.644/0.638      67.5
+   ============  ===================================  =====  ===========  ===============  ===============  ===============  ==========
+
+The delay is the bench's mean of the rising and falling delays at the
+Verilog grid point, and the margin is the least over tt, ss, sf and fs
+across the supply and temperature box. A wider stage raises the least
+charge by 38 to 47 %, but it costs three sites and, in dh_stdly2_1, 17 % of
+delay, because the larger stage loads n1 behind the long first stage. Wider
+feedback devices keep the site count and add margin, but raise the charge by
+only 1 to 3 % and cost 2 to 4 % of delay. No variant wins at equal or smaller
+area and delay, so both cells stay as drawn.
+
+The least charge of dh_stdly2_1 (pmid2 with A high) moves X above its own
+rail, from 1.20 V to 1.32 V, rather than towards the other level. The
+specification counts an excursion either way, and the kit gates are judged
+the same way. In the same runs the least charge that moves X towards the
+other level was about 18.8 fC at tt, at n1 with A low.
