@@ -843,6 +843,17 @@ filed the eleven findings of Table 9 and found the sense rule, the limit of
        project may read, so the spacing module names nets by its own match.
      - tests/test_spacing.py
      - covered as designed
+   * - I12
+     - medium
+     - Found by the sizing study rather than the reviewer. dh_stdly2_1's
+       least charge (pmid2 with A high) drives X from 1.20 V to 1.32 V,
+       past its own rail, which no flip-flop takes for a data change. The
+       first move towards the other level came at about 18.8 fC.
+     - No fix. The specification counts an excursion of the output either
+       way, and the kit references are judged by the same rule, so the
+       ratio compares like with like and errs towards the cell being soft.
+     - doc/injection.rst, Section 5
+     - kept as specified
 
 The reviewer also asked whether a longer pulse would change the ratios,
 because a Schmitt stage filters by width. Only the specification's pulse
