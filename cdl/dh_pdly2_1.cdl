@@ -30,14 +30,14 @@ MP8 SB S VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
 MN8 SB S VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 
 * transmission gates, n1 while S is low and n2 while S is high
-MP9 sel S n1 VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
-MN9 sel SB n1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP10 sel SB n2 VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
-MN10 sel S n2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MP9 sel S n1 VDD sg13_lv_pmos m=1 w=1.68u l=130.00n ng=2
+MN9 sel SB n1 VSS sg13_lv_nmos m=1 w=580.00n l=130.00n ng=1
+MP10 sel SB n2 VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MN10 sel S n2 VSS sg13_lv_nmos m=1 w=580.00n l=130.00n ng=1
 
 * output inverter, one finger on each side of X
 MP11A X sel VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
 MP11B X sel VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
-MN11A X sel VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
-MN11B X sel VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
+MN11A X sel VSS VSS sg13_lv_nmos m=1 w=580.00n l=130.00n ng=1
+MN11B X sel VSS VSS sg13_lv_nmos m=1 w=580.00n l=130.00n ng=1
 .ENDS

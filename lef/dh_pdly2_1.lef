@@ -7,7 +7,7 @@ MACRO dh_pdly2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dh_pdly2_1 0 0 ;
-  SIZE 12.48 BY 3.78 ;
+  SIZE 13.44 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -24,19 +24,19 @@ MACRO dh_pdly2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2548 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.4212 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.82 1.15 12.175 1.41 ;
+        RECT 12.33 1.15 13.135 1.41 ;
     END
   END S
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.9114 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.1172 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.705 0.71 8.865 3 ;
+        RECT 8.705 0.5 8.865 3 ;
         RECT 8.865 2.11 9.295 2.37 ;
     END
   END X
@@ -46,14 +46,14 @@ MACRO dh_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 12.48 4 ;
+        RECT 0 3.56 13.44 4 ;
         RECT 0.18 2.68 0.34 3.56 ;
         RECT 2.76 0.76 2.92 3.56 ;
         RECT 3.81 2.68 3.97 3.56 ;
         RECT 6.36 0.76 6.52 3.56 ;
         RECT 8.11 2.74 8.27 3.56 ;
         RECT 9.73 2.74 9.89 3.56 ;
-        RECT 12.075 2.74 12.235 3.56 ;
+        RECT 12.88 2.74 13.04 3.56 ;
     END
   END VDD
   PIN VSS
@@ -62,14 +62,14 @@ MACRO dh_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 12.48 0.22 ;
+        RECT 0 -0.22 13.44 0.22 ;
         RECT 0.18 0.22 0.34 0.76 ;
         RECT 2.42 0.22 2.58 2.86 ;
         RECT 3.81 0.22 3.97 0.76 ;
         RECT 6.02 0.22 6.18 2.86 ;
-        RECT 8.11 0.22 8.27 0.97 ;
-        RECT 9.73 0.22 9.89 0.97 ;
-        RECT 12.075 0.22 12.235 0.92 ;
+        RECT 8.11 0.22 8.27 0.76 ;
+        RECT 9.73 0.22 9.89 0.76 ;
+        RECT 12.88 0.22 13.04 0.92 ;
     END
   END VSS
   OBS
@@ -97,25 +97,27 @@ MACRO dh_pdly2_1
       RECT 5.425 2.6 5.585 3.34 ;
       RECT 5.68 0.44 5.84 1.02 ;
       RECT 6.845 2.095 7.055 2.385 ;
-      RECT 6.87 0.66 7.03 2.095 ;
-      RECT 6.87 2.385 7.03 3 ;
+      RECT 6.87 0.5 7.03 2.095 ;
+      RECT 6.87 2.385 7.03 3.28 ;
       RECT 7.21 1.615 7.42 1.905 ;
       RECT 7.235 1.905 7.395 2.37 ;
-      RECT 7.6 0.66 7.76 2.11 ;
-      RECT 7.6 2.11 7.76 3 ;
+      RECT 7.6 0.5 7.76 2.11 ;
+      RECT 7.6 2.11 7.76 3.28 ;
       RECT 7.76 2.11 8.365 2.37 ;
       RECT 8.365 1.15 8.525 2.37 ;
       RECT 9.475 1.15 9.635 2.11 ;
       RECT 9.475 2.11 10.24 2.37 ;
-      RECT 10.24 0.66 10.4 3 ;
+      RECT 10.24 0.5 10.4 3.18 ;
+      RECT 10.24 3.18 11.48 3.34 ;
       RECT 10.58 1.615 10.79 1.905 ;
       RECT 10.605 1.15 10.765 1.615 ;
       RECT 10.945 1.135 11.155 1.425 ;
-      RECT 10.97 0.66 11.13 1.135 ;
+      RECT 10.97 0.5 11.13 1.135 ;
       RECT 10.97 1.425 11.13 3 ;
-      RECT 11.455 1.615 11.665 1.905 ;
-      RECT 11.48 0.66 11.64 1.615 ;
-      RECT 11.48 1.905 11.64 3 ;
+      RECT 11.48 2.68 11.64 3.34 ;
+      RECT 11.965 1.615 12.175 1.905 ;
+      RECT 11.99 0.66 12.15 1.615 ;
+      RECT 11.99 1.905 12.15 3 ;
     LAYER Via1 ;
       RECT 1.3 1.185 1.49 1.375 ;
       RECT 4.9 2.145 5.09 2.335 ;
@@ -123,11 +125,11 @@ MACRO dh_pdly2_1
       RECT 7.22 1.665 7.41 1.855 ;
       RECT 10.59 1.665 10.78 1.855 ;
       RECT 10.955 1.185 11.145 1.375 ;
-      RECT 11.465 1.665 11.655 1.855 ;
+      RECT 11.975 1.665 12.165 1.855 ;
     LAYER Metal2 ;
       RECT 1.25 1.18 11.195 1.38 ;
       RECT 4.85 2.14 7.095 2.34 ;
-      RECT 7.17 1.66 11.705 1.86 ;
+      RECT 7.17 1.66 12.215 1.86 ;
   END
 END dh_pdly2_1
 

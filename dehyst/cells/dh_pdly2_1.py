@@ -14,7 +14,7 @@ cell.stage("m", output="X", function="m", held={"A": 0, "S": 1})
 # Devices
 # ==============================================================================
 
-# Every P device is at most 0.84 um and every N device at most 0.58 um wide,
+# Every P finger is at most 0.84 um and every N finger at most 0.58 um wide,
 # so the gap between the rows holds three levels that do not touch.
 
 # first Schmitt stage, A to n1
@@ -41,17 +41,21 @@ cell.nmos("N7", "VDD", "n2", "nmid2", w=0.32, l=0.13)
 cell.pmos("P8", "SB", "S", "VDD", w=0.56, l=0.13)
 cell.nmos("N8", "SB", "S", "VSS", w=0.42, l=0.13)
 
-# transmission gates, n1 while S is low and n2 while S is high
-cell.pmos("P9", "sel", "S", "n1", w=0.56, l=0.13)
-cell.nmos("N9", "sel", "SB", "n1", w=0.42, l=0.13)
-cell.pmos("P10", "sel", "SB", "n2", w=0.56, l=0.13)
-cell.nmos("N10", "sel", "S", "n2", w=0.42, l=0.13)
+# transmission gates, n1 while S is low and n2 while S is high. With A low,
+# sel rests high and a strike on it is restored from n1 or n2 through P9 or
+# P10, so their widths set its critical charge. P9 has a second finger
+# because the one-stage setting is compared with a kit gate whose weakest
+# node is harder than that of the gate the two-stage setting meets.
+cell.pmos("P9", "sel", "S", "n1", w=1.68, l=0.13, ng=2)
+cell.nmos("N9", "sel", "SB", "n1", w=0.58, l=0.13)
+cell.pmos("P10", "sel", "SB", "n2", w=0.84, l=0.13)
+cell.nmos("N10", "sel", "S", "n2", w=0.58, l=0.13)
 
 # output inverter, sel to X, one finger on each side of X
 cell.pmos("P11A", "X", "sel", "VDD", w=0.56, l=0.13)
 cell.pmos("P11B", "X", "sel", "VDD", w=0.56, l=0.13)
-cell.nmos("N11A", "X", "sel", "VSS", w=0.37, l=0.13)
-cell.nmos("N11B", "X", "sel", "VSS", w=0.37, l=0.13)
+cell.nmos("N11A", "X", "sel", "VSS", w=0.58, l=0.13)
+cell.nmos("N11B", "X", "sel", "VSS", w=0.58, l=0.13)
 
 # ==============================================================================
 # Stick order
@@ -61,6 +65,8 @@ cell.nmos("N11B", "X", "sel", "VSS", w=0.37, l=0.13)
 # transmission gates sit on either side of the output inverter, whose fingers
 # are split on sel, so S runs as one poly bar at mid from N10 to the select
 # inverter. SB and the stage outputs n1 and n2 cross the walls on Metal2.
+# P9's second finger has no N partner, and its sel diffusion joins the first
+# along the P band edge over the n1 column.
 cell.sticks = [
     diff("VDD", "VSS"),
     gate("P1", "N1", at="high"),
@@ -101,6 +107,8 @@ cell.sticks = [
     diff("sel", "sel"),
     column(p=finger("P9"), n=finger("N9", at="low", reach="mid")),
     diff("n1", "n1"),
+    column(p=finger("P9")),
+    diff("sel", None),
     cut(),
     diff("SB", "SB"),
     gate("P8", "N8", at="low"),
@@ -125,7 +133,8 @@ cell.wire("n2", "high", ["P6", "N6", "P7"])
 cell.poly("n2", "low", ["P7", "N7"])
 
 cell.wire("sel", "high", ["P10", "N10", "P11A"])
-cell.wire("sel", "high", ["P9", "N9", "P11B"])
+cell.wire("sel", "p_edge", ["P9"])
+cell.wire("sel", "high", ["N9", "P11B"])
 cell.poly("sel", "low", ["N11A", "N11B"])
 cell.wire("X", "high")
 cell.poly("S", "mid", ["N10", "P9", "P8", "N8"])
