@@ -237,13 +237,21 @@ that S must be held steady while A moves. Table 4 gives the devices.
    Schmitt stages   0.84 / 0.13   0.58 / 0.13   0.42 / 0.13, 0.32 / 0.13
    inverter n1, m   0.56 / 0.13   0.42 / 0.13   none
    select inverter  0.56 / 0.13   0.42 / 0.13   none
-   pass gates       0.56 / 0.13   0.42 / 0.13   none
-   output inverter  2 x 0.56      2 x 0.37      none
+   pass gate of n1  2 x 0.84      0.58 / 0.13   none
+   pass gate of n2  0.84 / 0.13   0.58 / 0.13   none
+   output inverter  2 x 0.56      2 x 0.58      none
    ===============  ============  ============  ==========================
 
 The Schmitt stages are the buffer's stage at three quarters of its widths, so
-their thresholds stay close to the buffer's. The output inverter has the
-buffer's output widths in two fingers.
+their thresholds stay close to the buffer's. sel feeds a plain inverter, so
+it is the cell's weakest node under a particle strike. With A low it rests
+high and is restored from n1 or n2 through the P device of the passing gate,
+so the pass gates set its critical charge. The pass gate of n1 has a second
+P finger because with S low the cell is compared with
+sg13g2_dlygate4sd2_1, whose weakest node is harder than that of
+sg13g2_dlygate4sd3_1, the reference with S high. The output inverter's N
+fingers were widened with the pass gates, which holds sel low harder with A
+high and speeds the falling output.
 
 4.1 Layout
 ----------
@@ -264,8 +272,13 @@ inside the walls of n1, n2 and sel, and n1 and n2, whose pass gates stand
 away from their stages. Each of them runs on one Metal2 line (n1 at low, SB
 at mid, n2 at high), with a Via1 where it meets its own Metal1. Every device
 is at most 0.84 um (P) or 0.58 um (N) wide, so the three gap levels keep
-Mn.b between their Metal2 lines. The cell takes 26 sites, as many as two
-sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1.
+Mn.b between their Metal2 lines. The second P finger of the pass gate of n1
+stands beside the first with no N partner, and its sel diffusion joins the
+first one's along the edge of the P band. The cell takes 28 sites, two more
+than two sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1. Without the second finger
+it took 26, but the critical charge with S low then cleared its kit
+reference by under 1 % in a probe of the widths alone, too little to hold
+after extraction.
 
 
 5. Pin antenna areas
