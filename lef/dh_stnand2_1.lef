@@ -7,38 +7,39 @@ MACRO dh_stnand2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dh_stnand2_1 0 0 ;
-  SIZE 3.84 BY 3.78 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.6968 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.67 1.615 1.93 ;
+        RECT 2.11 1.95 2.575 2.21 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.39 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.52 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.945 1.23 2.125 1.49 ;
+        RECT 1.485 1.47 3.725 1.73 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5997 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.478 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.71 2.11 1.87 3 ;
-        RECT 1.87 2.11 2.975 2.37 ;
-        RECT 2.305 0.78 2.465 2.11 ;
+        RECT 2.755 1.95 3.905 2.21 ;
+        RECT 2.755 2.21 2.915 3 ;
+        RECT 3.905 0.78 4.065 2.98 ;
+        RECT 4.065 1.95 4.86 2.21 ;
     END
   END Y
   PIN VDD
@@ -47,9 +48,10 @@ MACRO dh_stnand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.84 4 ;
-        RECT 0.69 2.68 0.85 3.56 ;
-        RECT 3.495 0.74 3.655 3.56 ;
+        RECT 0 3.56 5.76 4 ;
+        RECT 0.18 2.48 0.34 3.56 ;
+        RECT 1.23 2.46 1.39 3.56 ;
+        RECT 5.38 0.5 5.54 3.56 ;
     END
   END VDD
   PIN VSS
@@ -58,21 +60,22 @@ MACRO dh_stnand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.18 0.22 0.34 1.1 ;
-        RECT 3.155 0.22 3.315 3.28 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 1.23 0.22 1.39 1.1 ;
+        RECT 5.04 0.22 5.2 3.28 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 2.11 1.2 2.37 ;
-      RECT 0.18 2.37 0.34 3.28 ;
-      RECT 1.2 0.44 2.815 0.6 ;
-      RECT 1.2 0.6 1.36 0.76 ;
-      RECT 1.2 2.11 1.36 3.18 ;
-      RECT 1.2 3.18 2.305 3.34 ;
-      RECT 2.305 2.68 2.465 3.34 ;
-      RECT 2.815 0.44 2.975 1 ;
+      RECT 0.69 1.95 1.77 2.21 ;
+      RECT 0.69 2.21 0.85 3.08 ;
+      RECT 1.77 1.95 1.93 3.18 ;
+      RECT 1.77 3.18 4.445 3.34 ;
+      RECT 2.755 0.44 4.7 0.6 ;
+      RECT 2.755 0.6 2.915 1.1 ;
+      RECT 3.28 2.68 3.44 3.18 ;
+      RECT 4.445 2.68 4.605 3.34 ;
+      RECT 4.7 0.44 4.86 1.1 ;
   END
 END dh_stnand2_1
 

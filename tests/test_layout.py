@@ -840,12 +840,12 @@ def test_gap_wires_at_two_levels_keep_contacts_from_the_nearer():
     cell.wires.reverse()
     backward = stdly2_placement(cell)
     for placement in (forward, backward):
-        assert placement.crossing(5, "n", "low") == "B"
-        assert placement.crossing(5, "n", "mid") == "A"
-        rows = placement.contact_window(5, "n")
+        assert placement.crossing(9, "n", "low") == "B"
+        assert placement.crossing(9, "n", "high") == "Y"
+        rows = placement.contact_window(9, "n")
         low = placement.levels["low"]
         assert low[0] - rows[-1][1] >= placement.sizes.metal_space + placement.sizes.metal_end
-    assert forward.contact_window(5, "n") == backward.contact_window(5, "n")
+    assert forward.contact_window(9, "n") == backward.contact_window(9, "n")
 
 
 # ==============================================================================
