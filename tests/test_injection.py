@@ -29,11 +29,11 @@ def hit(circuit, net, charge, state=(("A", 0),), role="cell"):
 
 def search_records(decisions):
     """Records of a search whose bisection steps upset (True) or not (False)."""
-    records = [(HIGHEST, 2 * LIMIT), (LOWEST, 0.0)]
+    records = [(HIGHEST, True), (LOWEST, False)]
     low, high = LOWEST, HIGHEST
     for upset in decisions:
         charge = math.sqrt(low * high)
-        records.append((charge, 2 * LIMIT if upset else 0.0))
+        records.append((charge, upset))
         if upset:
             high = charge
         else:
@@ -131,51 +131,95 @@ def test_ratio_against_a_reference_without_upset_fails():
 
 def test_full_search_brackets_the_charge():
     records = search_records([True] * 5 + [False] * 5)
-    low, high = judge(records, LIMIT)
+    low, high = judge(records)
     assert low < high
     assert high / low == pytest.approx((HIGHEST / LOWEST) ** (1 / 2 ** 10), rel=1e-6)
 
 
-def test_top_of_range_just_inside_the_limit_is_no_upset():
-    low, high = judge([(HIGHEST, LIMIT)], LIMIT)
-    assert (low, high) == (HIGHEST, None)
+def test_quiet_top_of_the_range_reads_no_upset():
+    assert judge([(HIGHEST, False)]) == (HIGHEST, None)
 
 
-def test_top_of_range_just_past_the_limit_goes_on():
+def test_upset_bottom_of_the_range_reads_below_range():
+    assert judge([(HIGHEST, True), (LOWEST, True)]) == (None, LOWEST)
+
+
+def test_upset_top_and_quiet_bottom_go_on():
     with pytest.raises(InjectionError, match="transients"):
-        judge([(HIGHEST, LIMIT * 1.0001)], LIMIT)
-
-
-def test_bottom_of_range_just_past_the_limit_is_below_range():
-    low, high = judge([(HIGHEST, 2 * LIMIT), (LOWEST, LIMIT * 1.0001)], LIMIT)
-    assert (low, high) == (None, LOWEST)
-
-
-def test_bottom_of_range_just_inside_the_limit_goes_on():
+        judge([(HIGHEST, True)])
     with pytest.raises(InjectionError, match="transients"):
-        judge([(HIGHEST, 2 * LIMIT), (LOWEST, LIMIT)], LIMIT)
+        judge([(HIGHEST, True), (LOWEST, False)])
 
 
 def test_search_that_strays_from_the_bisection_fails():
     records = search_records([True] * 10)
     records[5] = (records[5][0] * 1.01, records[5][1])
     with pytest.raises(InjectionError, match="asks for"):
-        judge(records, LIMIT)
+        judge(records)
 
 
 def test_search_that_goes_on_past_a_quiet_top_fails():
     with pytest.raises(InjectionError, match="went on"):
-        judge([(HIGHEST, 0.0), (LOWEST, 0.0)], LIMIT)
+        judge([(HIGHEST, False), (LOWEST, False)])
 
 
 def test_search_cut_short_fails():
     with pytest.raises(InjectionError, match=f"not {RUNS}"):
-        judge(search_records([True] * 4), LIMIT)
+        judge(search_records([True] * 4))
 
 
 def test_empty_search_fails():
     with pytest.raises(InjectionError):
-        judge([], LIMIT)
+        judge([])
+
+
+def stub(gates=()):
+    return Circuit("stub", "cell", Path("stub"), ("A", "X", "VDD", "VSS"), ("A",), "X", "A", gates=gates)
+
+
+def run_line(step, charge, top, upset, rest=1.2):
+    return [step, charge, rest, top, rest, top, rest, upset]
+
+
+def records_of(runs, gates=()):
+    levels = {((("A", 1),), "X"): 1.2} | {((("A", 1),), gate): 0.0 for gate in gates}
+    ends = {run[0]: {gate: 0.0 for gate in gates} for run in runs}
+    return injection.excursions(runs, ends, stub(gates), (("A", 1),), levels, VDD, "case")
+
+
+def test_excursion_just_past_the_limit_is_an_upset():
+    assert records_of([run_line(0, 10.0, 1.2 + LIMIT + 2e-5, True)]) == [(10.0, True)]
+
+
+def test_excursion_just_inside_the_limit_is_no_upset():
+    assert records_of([run_line(0, 10.0, 1.2 + LIMIT - 2e-5, False)]) == [(10.0, False)]
+
+
+def test_decision_within_printed_rounding_follows_ngspice():
+    # ngspice compares its exact excursion, and the print rounds 0.119999x to 0.12
+    assert records_of([run_line(0, 10.0, 1.2 + LIMIT, True)]) == [(10.0, True)]
+    assert records_of([run_line(0, 10.0, 1.2 + LIMIT, False)]) == [(10.0, False)]
+
+
+def test_decision_against_a_clear_excursion_fails():
+    with pytest.raises(InjectionError, match="reads an upset"):
+        records_of([run_line(0, 10.0, 1.2 + LIMIT / 2, True)])
+    with pytest.raises(InjectionError, match="reads no upset"):
+        records_of([run_line(0, 10.0, 1.2 + 2 * LIMIT, False)])
+
+
+def test_output_away_from_its_operating_point_fails():
+    with pytest.raises(InjectionError, match="rests at"):
+        records_of([run_line(0, 10.0, 0.9, False, rest=0.9)])
+
+
+def test_quiet_run_with_a_gate_still_moving_fails():
+    runs = [run_line(0, 10.0, 1.2, False)]
+    levels = {((("A", 1),), "X"): 1.2, ((("A", 1),), "n1"): 0.0}
+    with pytest.raises(InjectionError, match="unsettled"):
+        injection.excursions(runs, {0: {"n1": 0.3}}, stub(("n1",)), (("A", 1),), levels, VDD, "case")
+    with pytest.raises(InjectionError, match="no end levels"):
+        injection.excursions(runs, {}, stub(("n1",)), (("A", 1),), levels, VDD, "case")
 
 
 def test_bound_text():
@@ -186,13 +230,15 @@ def test_bound_text():
 
 def test_garbled_run_line_fails():
     with pytest.raises(InjectionError, match="garbled"):
-        injection.read_runs("run 0 1000 0.5 0.6 0.4 1.2\n", "case")
+        injection.read_runs("run 0 1000 0.5 0.6 0.4 1.2 1\n", "case")
     with pytest.raises(InjectionError, match="garbled"):
-        injection.read_runs("run 0 1000 0.5 0.6 0.4 1.2 nan(x)\n", "case")
+        injection.read_runs("run 0 1000 0.5 0.6 0.4 1.2 nan(x) 1\n", "case")
+    with pytest.raises(InjectionError, match="garbled"):
+        injection.read_runs("run 0 1000 0.5 0.6 0.4 1.2 0.3 yes\n", "case")
 
 
 def test_runs_out_of_order_fail():
-    log = "run 1 1000 0 0 0 0 0\nrun 0 0.1 0 0 0 0 0\n"
+    log = "run 1 1000 0 0 0 0 0 1\nrun 0 0.1 0 0 0 0 0 0\n"
     with pytest.raises(InjectionError, match="order"):
         injection.read_runs(log, "case")
 

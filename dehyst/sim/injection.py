@@ -33,6 +33,7 @@ WINDOW_DELAYS = 2               # longest delay of the run, in windows
 UPSET        = 0.1              # share of VDD the output may move
 SETTLED      = 0.05             # share of VDD every net must be back within
 MODEL_RANGE  = 0.5              # V beyond the rails the models stand for
+PRINTED      = 1e-5             # V, rounding of a level as ngspice prints it
 
 LOAD_CELL    = "sg13g2_dfrbp_1"
 LOAD_PINS    = {"D": "out", "CLK": "0", "RESET_B": "vdd", "Q": "load_q", "Q_N": "load_qn"}
@@ -270,12 +271,12 @@ def next_charge(low, high):
     return math.sqrt(low * high)
 
 
-def judge(records, threshold):
-    """Bracket of a finished search from its runs, checking that each charge follows the search."""
+def judge(records):
+    """Bracket of a finished search from its (charge, upset) runs, checking that each charge follows the search."""
     if not records:
         raise InjectionError("the search ran no transient")
     low, high = LOWEST, HIGHEST
-    for index, (charge, excursion) in enumerate(records):
+    for index, (charge, upset) in enumerate(records):
         if index == 0:
             wanted = HIGHEST
         elif index == 1:
@@ -284,7 +285,6 @@ def judge(records, threshold):
             wanted = next_charge(low, high)
         if not math.isclose(charge, wanted, rel_tol=1e-4):
             raise InjectionError(f"run {index} injected {charge:g} fC where the search asks for {wanted:g} fC")
-        upset = excursion > threshold
         if index == 0 and not upset:
             if len(records) != 1:
                 raise InjectionError("the search went on after the top of the range gave no upset")
@@ -382,8 +382,8 @@ def instance_driven(circuit):
     return f"xdut {' '.join(nodes)} {circuit.name}"
 
 
-def run_lines(circuit, net, window, step="$&inj_step"):
-    """One transient at the charge in inj_charge, and its record lines."""
+def run_lines(circuit, net, window, threshold, step="$&inj_step"):
+    """One transient at the charge in inj_charge, its decision and its record lines."""
     stop = PULSE_AT + window
     node = circuit.node(net)
     lines = [
@@ -396,7 +396,12 @@ def run_lines(circuit, net, window, step="$&inj_step"):
         f"meas tran inj_node_top max v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
         f"meas tran inj_node_bottom min v({node}) from={PULSE_AT:.6e} to={stop - TMAX:.6e}",
         "let inj_excursion = max(inj_top - inj_rest, inj_rest - inj_bottom)",
-        f"echo \"run {step} $&inj_charge $&inj_rest $&inj_top $&inj_bottom $&inj_node_top $&inj_node_bottom\"",
+        "let inj_upset = 0",
+        f"if inj_excursion > {threshold:.6e}",
+        "  let inj_upset = 1",
+        "end",
+        f"echo \"run {step} $&inj_charge $&inj_rest $&inj_top $&inj_bottom $&inj_node_top $&inj_node_bottom "
+        f"$&inj_upset\"",
     ]
     for index, other in enumerate(circuit.gates):
         lines += [f"meas tran inj_end{index} find v({circuit.node(other)}) at={stop - TMAX:.6e}",
@@ -430,20 +435,20 @@ def search_deck(circuit, state, net, direction, header, load, vdd, window=WINDOW
         "    let inj_charge = sqrt(inj_low * inj_high)",
         "  end",
     ]
-    lines += ["  " + line for line in run_lines(circuit, net, window)]
+    lines += ["  " + line for line in run_lines(circuit, net, window, threshold)]
     lines += [
         "  if inj_step = 0",
-        f"    if inj_excursion <= {threshold:.6e}",
+        "    if inj_upset = 0",
         "      break",
         "    end",
         "  end",
         "  if inj_step = 1",
-        f"    if inj_excursion > {threshold:.6e}",
+        "    if inj_upset = 1",
         "      break",
         "    end",
         "  end",
         "  if inj_step > 1",
-        f"    if inj_excursion > {threshold:.6e}",
+        "    if inj_upset = 1",
         "      let inj_high = inj_charge",
         "    else",
         "      let inj_low = inj_charge",
@@ -464,7 +469,7 @@ def direct_deck(circuit, state, net, direction, header, load, vdd, charges, wind
     lines = deck_top(circuit, state, net, direction, header, load, vdd)
     for step, charge in enumerate(charges):
         lines.append(f"let inj_charge = {charge:.6e}")
-        lines += run_lines(circuit, net, window, step=str(step))
+        lines += run_lines(circuit, net, window, UPSET * vdd, step=str(step))
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -539,9 +544,9 @@ def read_runs(log, label):
         words = line.split()
         try:
             if words[:1] == ["run"]:
-                if len(words) != 8:
+                if len(words) != 9 or words[8] not in ("0", "1"):
                     raise ValueError
-                runs.append([int(words[1])] + [float(word) for word in words[2:]])
+                runs.append([int(words[1])] + [float(word) for word in words[2:8]] + [words[8] == "1"])
             elif words[:1] == ["end"]:
                 if len(words) != 4:
                     raise ValueError
@@ -556,17 +561,25 @@ def read_runs(log, label):
 
 
 def excursions(runs, ends, circuit, state, rest_levels, vdd, label):
-    """(charge, output excursion) of every run, each from a settled start and, below the limit, to a settled end."""
+    """(charge, upset) of every run, each from a settled start and, below the limit, to a settled end.
+
+    ngspice decides each step from its exact excursion. The printed levels
+    only confirm the decision where they lie clear of the limit by more than
+    their rounding.
+    """
     threshold = UPSET * vdd
     expected = rest_levels[(state, circuit.output)]
     records = []
-    for step, charge, rest, top, bottom, _, _ in runs:
+    for step, charge, rest, top, bottom, _, _, upset in runs:
         if abs(rest - expected) > SETTLED * vdd:
             raise InjectionError(f"{label}: output rests at {rest:.3f} V before the pulse, "
                                  f"not at its operating point {expected:.3f} V")
         excursion = max(top - rest, rest - bottom)
-        records.append((charge, excursion))
-        if excursion > threshold:
+        if upset != (excursion > threshold) and abs(excursion - threshold) > PRINTED:
+            raise InjectionError(f"{label}: run {step} reads {'an upset' if upset else 'no upset'} "
+                                 f"where its output moves {excursion * 1e3:.3f} mV against {threshold * 1e3:.0f} mV")
+        records.append((charge, upset))
+        if upset:
             continue
 
         # nothing may still be on its way to the output when the window closes
@@ -584,7 +597,7 @@ def parse_search(log, circuit, net, state, direction, rest_levels, vdd):
     label = f"{circuit.name} {net} at {state_text(state)}"
     runs, ends = read_runs(log, label)
     records = excursions(runs, ends, circuit, state, rest_levels, vdd, label)
-    low, high = judge(records, UPSET * vdd)
+    low, high = judge(records)
     deciding = runs[-1]
     if high is not None:
         deciding = next(run for run in runs if math.isclose(run[1], high, rel_tol=1e-4))
@@ -1076,7 +1089,8 @@ def direct(search, charges):
     runs, ends = read_runs(log, label)
     if len(runs) != len(charges):
         raise InjectionError(f"{label}: {len(runs)} direct runs for {len(charges)} charges")
-    return excursions(runs, ends, search.circuit, search.state, search.rest_levels, search.vdd, label)
+    excursions(runs, ends, search.circuit, search.state, search.rest_levels, search.vdd, label)
+    return [(run[1], max(run[3] - run[2], run[2] - run[4]), run[7]) for run in runs]
 
 
 def crosscheck(cell, netlist, net, state_words, header, corner, folder):
@@ -1098,8 +1112,8 @@ def crosscheck(cell, netlist, net, state_words, header, corner, folder):
     lines = [f"{cell} {net} at {state_text(state)}, {'raised' if search.direction > 0 else 'lowered'}: "
              f"bisected {hit.charge:.4g} fC"]
     upsets = []
-    for scale, (charge, excursion) in zip(CHECK_SCALES, records):
-        upsets.append(excursion > threshold)
+    for scale, (charge, excursion, upset) in zip(CHECK_SCALES, records):
+        upsets.append(upset)
         lines.append(f"  {scale:g} x = {charge:.4g} fC: output moves {excursion * 1e3:.1f} mV "
                      f"({'upset' if upsets[-1] else 'within'} {threshold * 1e3:.0f} mV)")
     agrees = upsets == [False, True]
