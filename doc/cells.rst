@@ -145,76 +145,89 @@ four two-finger stack devices and each stage has its own feedback islands.
 ===============
 
 dh_stnand2_1 is the Schmitt NAND2 of the first reference document (Fig. 4(a),
-first stage), with Y = !(A & B). The N stack runs from VSS through A, B, nmid,
+first stage), with Y = !(A & B). The N stack runs from VSS through B, A, nmid,
 A and B to Y, and N3 holds nmid towards VDD while Y is high. The P devices
 form two parallel pairs, VDD to pmid and pmid to Y, and P3 pulls pmid towards
 VSS while Y is low. Table 3 gives its devices.
 
 .. table:: Table 3. Devices of dh_stnand2_1, W / L in um.
 
-   ========  ============  ===================================
-   Devices   W / L         Between
-   ========  ============  ===================================
-   NA1, NB1  0.66 / 0.13   VSS to n1, n1 to nmid
-   NA2, NB2  0.66 / 0.13   nmid to n2, n2 to Y
-   N3        0.42 / 0.13   VDD to nmid, gate Y
-   PA1, PB1  0.84 / 0.13   VDD to pmid
-   PA2, PB2  0.84 / 0.13   pmid to Y
-   P3        0.84 / 0.13   VSS to pmid, gate Y
-   ========  ============  ===================================
+   ========  =================  ===================================
+   Devices   W / L              Between
+   ========  =================  ===================================
+   NB1, NA1  0.90 / 0.13        VSS to n1, n1 to nmid
+   NA2, NB2  0.90 / 0.13        nmid to n2, n2 to Y
+   N3        0.90 / 0.13        VDD to nmid, gate Y
+   PA1       2 x 0.78 / 0.13    VDD to pmid
+   PB1       0.80 / 0.13        VDD to pmid
+   PA2       2 x 1.00 / 0.13    pmid to Y
+   PB2       2 x 0.70 / 0.13    pmid to Y
+   P3        1.00 / 0.13        VSS to pmid, gate Y
+   ========  =================  ===================================
 
 3.1 Sizing
 ----------
 
-The sweep with A and B tied sets the feedback sizes. Both P pairs then turn on
-together and fight P3, which raises V_HL towards mid-rail, while either input
-alone leaves one P device of each pair against P3. V_HL does not depend on N3,
-and it comes closest to mid-rail in the hot corners with a fast P (ff and sf
-at 125 C). P3 therefore takes the full 0.84 um of the P band. V_LH has ample
-room, so N3 keeps the buffer's 0.42 um. The stack and pair devices are
-narrower than the buffer's (Section 3.2), which gives the feedback devices
-more weight.
+A particle strike sets the P widths. With A low and B high the stack node n2
+hangs on Y through NB2, so a strike on its n+ diffusion pulls Y down, and
+only the A path (PA1 and PA2 in series) holds Y up. With the first sizing
+(every P device 0.84 um, N 0.66 um, 8 sites) n2 took 3.09 fC at tt against
+5.26 fC at the stack node of sg13g2_nand2_1, a ratio of 0.59. Probes that
+scaled the extracted netlist showed that PA1 and PA2 both need two fingers:
+with every device one finger at the tallest bands that the layout allows the
+ratio was about 0.74, with only PA2 doubled about 0.94, and with only PA1
+doubled about 0.85. The A devices therefore take two fingers each and the
+B devices stay smaller. N3 was widened to 0.90 um with the stack, which held
+the node nmid harder and cost no margin.
 
-The figures below come from scratch runs on 2026-12-20 of ``signoff sim
-signoff/dehyst.toml hyst_dh_stnand2_1`` on the extracted netlist, with
-``--corner`` set to each process corner and ``--samples 30`` at tt and ss.
-Over the box of 1.08 and 1.32 V and -40 and 125 C, the least margin of every
-corner is that of V_HL in the tied sweep at 1.08 V and 125 C:
+The sweep with A and B tied sets the feedback sizes. Both P pairs then turn
+on together and fight P3, which raises V_HL towards mid-rail. P3 takes the
+full 1.00 um of the P band, and PB1 stays below the band, so that this margin
+holds at the hot corners with a fast P. The figures below come from
+``signoff sim signoff/dehyst.toml hyst_dh_stnand2_1`` on the extracted netlist
+of the drawn cell (runs of 2026-12-20 on the branch that drew it), with
+``--corner`` set to each process corner over the box of 1.08 and 1.32 V and
+-40 and 125 C, and ``--samples 30`` at tt and ss:
 
-- tt 67.5 mV, ss 86.5 mV and fs 93.5 mV.
-- ff 46.5 mV, and 51.5 mV at 1.32 V, 125 C.
-- sf 42.5 mV, and 52.5 mV at 1.32 V, 125 C.
+- Width at tt 336 mV. Least margin tt 52.5 mV, ss 75.5 mV, fs 78.5 mV.
+- ff 26.5 mV and sf 27.5 mV, both at 125 C, on V_HL of the tied sweep.
+- Over 30 mismatch samples the margin is 83.5 to 97.5 mV at tt and 66.5 to
+  78.5 mV at ss, and the width 325 to 348 mV at tt.
 
-With the buffer's P3 of 0.55 um, a scratch run of the same day over the same
-box gave 11.5 mV at ff, 1.32 V, 125 C and 16.5 mV at sf, 1.08 V, 125 C.
+The margin at ff and sf, 125 C, is the thinnest of the library. Table 3a
+compares the sizings that were drawn and extracted, with the critical charge
+over that of sg13g2_nand2_1 from the injection bench of that branch (the
+geometric means of the brackets) and the delay at the Verilog grid point.
 
-V_LH stays at least 111.5 mV above mid-rail, least with A alone at fs, 1.08 V,
-125 C. Over 30 mismatch samples the least margin is 99.5 mV at tt and 78.5 mV
-at ss, with a sigma of 3.9 and 4.1 mV, and the least width is 305 mV at tt and
-262 mV at ss. At sf, 1.08 V, 125 C (``--at vdd=1.08 --at temp=125``) the
-least margin over 30 samples is 35.5 mV.
+.. table:: Table 3a. Sizings of dh_stnand2_1 (ratio at tt / ss).
 
-The cost is drive. The N stack has four devices in series, so the output is
-slower than sg13g2_nand2_1's (README, Table 4), and P3 fights the P pairs
-while Y rises. At the Verilog grid point (input slew 0.0966 ns, load
-0.0234 pF, tt) the delays are 328.0 ps rising and 382.9 ps falling from A,
-and 321.9 ps and 382.3 ps from B, against 312.4, 380.8, 305.8 and 380.1 ps
-with P3 at 0.55 um (``python3 -m dehyst.sim.characterise --cells
-dh_stnand2_1 --corners tt``, scratch runs on 2026-12-20).
+   =============================================  =====  ===========  ===========  ======  ==========
+   Sizing                                         Sites  Ratio        Margin (mV)  Width   Delay (ps)
+   =============================================  =====  ===========  ===========  ======  ==========
+   first sizing, all P 0.84, N 0.66               8      0.588/0.655  42.5         323     353.9
+   PA2 and PB2 two fingers, three gap levels      11     0.783/0.828  30.5         318     342.0
+   PA1 2 x 0.78, PA2 and PB2 2 x 1.00, N3 0.60    12     1.074/1.104  21.5         311     284.4
+   as drawn (PB2 2 x 0.70, N3 0.90)               12     1.075/1.104  26.5         336     304.3
+   =============================================  =====  ===========  ===========  ======  ==========
+
+The wider P devices also speed the rising output, so the cell is faster than
+it was at 8 sites (README, Table 4), and it is still slower than
+sg13g2_nand2_1, because its pull-down is a stack of four N devices.
 
 3.2 Layout
 ----------
 
-Each row is one chain, matched gate for gate: pmid, A, VDD, B, pmid, A, Y, B,
-pmid in the P row over VSS, A, n1, B, nmid, A, n2, B, Y in the N row, where n1
-and n2 are uncontacted series nodes. A and B are each joined in Metal1 across
-the middle of the chain, and pmid must pass the VDD column there in the gap,
-so three wires run side by side in the gap. With the present template that
-needs the P and N bands to be at most 1.50 um tall together, which sets the
-widths of 0.84 and 0.66 um. P3 continues the P chain from its last pmid
-column at the same width, and only the N row breaks there, so N3's island
-starts under P3 and P3's VSS strap passes over N3's finger. The cell takes
-8 sites, with 10 nm to spare.
+The P row is one chain from VDD to P3's VSS: PB1, the two fingers of PA1,
+the two of PA2 side by side on one poly bar for A, the two of PB2, and P3.
+The N stack runs from under the inner VDD column to the Y column, with NB1
+in a split column under the second finger of PA1, and N3's island starts
+under P3 and sits staggered as in the buffer. The bands are sized for two
+wires in the gap: 1.00 um of P and 0.90 um of N leave 0.92 um between them,
+the least that keeps the poly of the split column apart. The cell needs no
+Metal2 and takes 12 sites, three times the area of sg13g2_nand2_1. A layout
+with three wires in the gap and narrower bands fitted 11 sites but reached a
+ratio of only 0.78, and the devices that the ratio needs span 5.715 um,
+against 4.80 um for 10 sites.
 
 
 4. dh_pdly2_1

@@ -13,10 +13,10 @@ module dh_pdly2_1 (X, A, S);
 
     // cell_rise and cell_fall at 0.0966 ns input slew and 0.0234 pF load
     specify
-        if (!S) (posedge A => (X : A)) = (0.302, 0.355);
-        if (!S) (negedge A => (X : A)) = (0.302, 0.355);
-        if (S) (posedge A => (X : A)) = (0.426, 0.483);
-        if (S) (negedge A => (X : A)) = (0.426, 0.483);
+        if (!S) (posedge A => (X : A)) = (0.329, 0.343);
+        if (!S) (negedge A => (X : A)) = (0.329, 0.343);
+        if (S) (posedge A => (X : A)) = (0.458, 0.491);
+        if (S) (negedge A => (X : A)) = (0.458, 0.491);
     endspecify
 
 endmodule

@@ -10,10 +10,10 @@ module dh_stnand2_1 (Y, A, B);
 
     // cell_rise and cell_fall at 0.0966 ns input slew and 0.0234 pF load
     specify
-        (posedge A => (Y : A)) = (0.328, 0.383);
-        (negedge A => (Y : A)) = (0.328, 0.383);
-        (posedge B => (Y : B)) = (0.322, 0.382);
-        (negedge B => (Y : B)) = (0.322, 0.382);
+        (posedge A => (Y : A)) = (0.198, 0.360);
+        (negedge A => (Y : A)) = (0.198, 0.360);
+        (posedge B => (Y : B)) = (0.306, 0.356);
+        (negedge B => (Y : B)) = (0.306, 0.356);
     endspecify
 
 endmodule
