@@ -177,8 +177,9 @@ scaled the extracted netlist showed that PA1 and PA2 both need two fingers:
 with every device one finger at the tallest bands that the layout allows the
 ratio was about 0.74, with only PA2 doubled about 0.94, and with only PA1
 doubled about 0.85. The A devices therefore take two fingers each and the
-B devices stay smaller. N3 was widened to 0.90 um with the stack, which held
-the node nmid harder and cost no margin.
+B devices stay smaller. N3 takes the stack's 0.90 um, and with PB2 at
+2 x 0.70 um this sizing gave more margin at ff than the first of 12 sites
+(Table 3a).
 
 The sweep with A and B tied sets the feedback sizes. Both P pairs then turn
 on together and fight P3, which raises V_HL towards mid-rail. P3 takes the
