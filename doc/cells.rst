@@ -306,7 +306,9 @@ Cont, Metal1, Via1 and Metal2 of the GDS with KLayout. The gate area is
 GatPoly over Activ on the net, and the diffusion area is Activ outside
 GatPoly on the net. The same method gives the kit LEF's figures for
 sg13g2_buf_1 (A 0.1807 um2, X 0.7086 um2) from the kit's GDS. Table 5 gives
-the figures that `make lef` wrote at commit 8450e5c.
+the figures of the committed LEF, which ``make lef`` wrote at commit 8450e5c
+for dh_stbuf_1 and dh_stdly2_1 and at commit ec9b043 for the resized
+dh_pdly2_1 and dh_stnand2_1.
 
 .. table:: Table 5. Pin antenna areas in um2.
 
@@ -318,11 +320,11 @@ the figures that `make lef` wrote at commit 8450e5c.
    dh_stdly2_1   A    0.6614
    dh_stdly2_1   X                     0.802
    dh_pdly2_1    A    0.3692
-   dh_pdly2_1    S    0.2548
-   dh_pdly2_1    X                     0.9114
-   dh_stnand2_1  A    0.39
-   dh_stnand2_1  B    0.39
-   dh_stnand2_1  Y                     0.5997
+   dh_pdly2_1    S    0.4212
+   dh_pdly2_1    X                     1.1172
+   dh_stnand2_1  A    0.6968
+   dh_stnand2_1  B    0.52
+   dh_stnand2_1  Y                     1.478
    ============  ===  ===============  ===============
 
 Each gate area equals the sum of W x L over the pin's gates in the cell's

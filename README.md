@@ -11,14 +11,14 @@ transient that does not pass the stage's upper or lower threshold is filtered.
 ## 1. Cells
 
 Table 1 lists the cells that are drawn. Areas are the lvs figures of the
-sign-off run in the clean-clone CI run of commit 3c48e5a (2026-12-20).
+sign-off run in the clean-clone CI run of commit ec9b043 (2026-12-20).
 
 | Cell         | Function     | Sites | Area (um2) | What a kit user would place for the same function      | Ratio |
 |--------------|--------------|-------|------------|--------------------------------------------------------|-------|
 | dh_stbuf_1   | X = A        | 8     | 14.5152    | sg13g2_buf_1, 7.2576 um2                               | 2.00  |
 | dh_stdly2_1  | X = A        | 15    | 27.216     | sg13g2_dlygate4sd3_1, 16.3296 um2                      | 1.67  |
-| dh_pdly2_1   | X = A        | 26    | 47.1744    | two sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1, 47.1744 um2 | 1.00 |
-| dh_stnand2_1 | Y = !(A & B) | 8     | 14.5152    | sg13g2_nand2_1, 7.2576 um2                             | 2.00  |
+| dh_pdly2_1   | X = A        | 28    | 50.8032    | two sg13g2_dlygate4sd1_1 and a sg13g2_mux2_1, 47.1744 um2 | 1.08 |
+| dh_stnand2_1 | Y = !(A & B) | 12    | 21.7728    | sg13g2_nand2_1, 7.2576 um2                             | 3.00  |
 
 Each drawn cell has a LEF abstract, Liberty at the typical (1.20 V, 25 C),
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners and a Verilog model
@@ -65,26 +65,26 @@ stops the bench.
 | dh_pdly2_1   | A, S = 0   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
 | dh_pdly2_1   | A, S = 1   | ss                | 666.5     | 437.5     | 229.0      | 102.5       |
 | dh_pdly2_1   | m forced, S = 1 | ss           | 666.5     | 437.5     | 229.0      | 102.5       |
-| dh_stnand2_1 | A          | tt                | 758.5     | 432.5     | 326.0      | 158.5       |
-| dh_stnand2_1 | B          | tt                | 761.5     | 432.5     | 329.0      | 161.5       |
-| dh_stnand2_1 | A, B tied  | tt                | 816.5     | 493.5     | 323.0      | 106.5       |
-| dh_stnand2_1 | A          | ss                | 681.5     | 399.5     | 282.0      | 140.5       |
-| dh_stnand2_1 | B          | ss                | 680.5     | 399.5     | 281.0      | 140.5       |
-| dh_stnand2_1 | A, B tied  | ss                | 736.5     | 453.5     | 283.0      | 86.5        |
+| dh_stnand2_1 | A          | tt                | 803.5     | 465.5     | 338.0      | 134.5       |
+| dh_stnand2_1 | B          | tt                | 773.5     | 421.5     | 352.0      | 173.5       |
+| dh_stnand2_1 | A, B tied  | tt                | 843.5     | 507.5     | 336.0      | 92.5        |
+| dh_stnand2_1 | A          | ss                | 720.5     | 426.5     | 294.0      | 113.5       |
+| dh_stnand2_1 | B          | ss                | 692.5     | 390.5     | 302.0      | 149.5       |
+| dh_stnand2_1 | A, B tied  | ss                | 761.5     | 464.5     | 297.0      | 75.5        |
 
 The margin must also hold at every process corner of the kit's models (tt,
 ss, ff, sf and fs) at 1.08 and 1.32 V and at -40 and 125 C, 20 points a
 cell, and in 30 mismatch samples at tt and at ss, where the width must also
 stay at 40 mV or more at tt. Table 3 gives the least figures of each cell
-from the same sign-off run. Every cell comes closest to mid-rail at sf,
-1.08 V, 125 C, always on V_HL.
+from the same sign-off run. The three delay cells come closest to mid-rail
+at sf, 1.08 V, 125 C, and dh_stnand2_1 at ff, 1.32 V, 125 C, always on V_HL.
 
 | Cell         | Least margin over the box (mV) | Sweep that sets it | Least margin, mismatch (mV) | Least width, mismatch at tt (mV) |
 |--------------|--------------------------------|--------------------|-----------------------------|----------------------------------|
 | dh_stbuf_1   | 64.5                           | A                  | 91.5 (ss, sample 11)        | 248 (sample 26)                  |
 | dh_stdly2_1  | 54.5                           | n1 forced          | 84.5 (ss, sample 1)         | 200 (sample 7)                   |
-| dh_pdly2_1   | 65.5                           | every sweep, equal | 90.5 (ss, sample 1)         | 245 (sample 19)                  |
-| dh_stnand2_1 | 42.5                           | A, B tied          | 78.5 (ss, sample 24)        | 305 (sample 5)                   |
+| dh_pdly2_1   | 64.5                           | m forced           | 93.5 (ss, sample 27)        | 241 (sample 1)                   |
+| dh_stnand2_1 | 26.5                           | A, B tied          | 66.5 (ss, sample 29)        | 325 (sample 10)                  |
 
 Table 4 compares the delays at the Verilog grid point (input slew 0.0966 ns,
 load 0.0234 pF, tt). The dehyst figures are from the typical Liberty written
@@ -97,16 +97,46 @@ one's input rather than the grid load.
 | Cell, arc                 | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | Kit cell, same arc (rise, fall, ps)        |
 |---------------------------|----------------|----------------|----------------------|----------------------|--------------------------------------------|
 | dh_stdly2_1, A            | 462.6          | 491.4          | 130.9                | 115.8                | sg13g2_dlygate4sd3_1: 463.6, 480.2          |
-| dh_pdly2_1, A when S = 0  | 302.4          | 355.2          | 116.5                | 115.2                | one delay gate and the mux: 398.7, 433.6    |
-| dh_pdly2_1, A when S = 1  | 425.9          | 482.9          | 115.9                | 113.0                | two delay gates and the mux: 614.8, 662.9   |
-| dh_stnand2_1, A           | 328.0          | 382.9          | 298.5                | 323.2                | sg13g2_nand2_1: 129.5, 165.6                |
-| dh_stnand2_1, B           | 321.9          | 382.3          | 290.4                | 323.4                | sg13g2_nand2_1: 133.5, 165.1                |
+| dh_pdly2_1, A when S = 0  | 328.6          | 343.3          | 122.7                | 94.7                 | one delay gate and the mux: 398.7, 433.6    |
+| dh_pdly2_1, A when S = 1  | 457.6          | 491.0          | 121.2                | 92.6                 | two delay gates and the mux: 614.8, 662.9   |
+| dh_stnand2_1, A           | 197.6          | 359.5          | 155.4                | 253.5                | sg13g2_nand2_1: 129.5, 165.6                |
+| dh_stnand2_1, B           | 305.7          | 356.0          | 261.4                | 253.7                | sg13g2_nand2_1: 133.5, 165.1                |
 
-dh_stnand2_1 is about 2.4 times slower than the kit's NAND2 and its output
-edges about 2.5 times slower, because its pull-down is a stack of four N
-devices and its devices are narrower (doc/cells.rst, Section 3). Its rise
-grew by about 16 ps when P3 was widened to hold the margin at the hot
-corners.
+dh_stnand2_1 rises 1.5 times (from A) to 2.3 times (from B) slower than the
+kit's NAND2 and falls about 2.2 times slower, because its pull-down is a
+stack of four N devices and P3 fights the P pairs while Y rises. The wide
+A devices that its critical charge needs make the rise from A the fastest
+arc (doc/cells.rst, Section 3).
+
+A particle strike on a diffusion collects charge on its net, and a cell
+fails when its output moves by more than 10 % of VDD. The injection bench
+(doc/injection.rst) hits every internal net of the extracted cell in every
+input state with a double-exponential current of 5 ps rise and 50 ps fall,
+and bisects on a log scale for the least charge that fails the cell. The
+kit cell that the dehyst cell replaces is hit the same way in the same run:
+the kit delay gate nearest in delay for the buffer and delay cells, at each
+setting of S for dh_pdly2_1, and sg13g2_nand2_1 for dh_stnand2_1. Table 5
+gives the least charges from the benches inj_CELL of the same sign-off run.
+The ratio divides the lower end of the cell's bracket by the upper end of
+the reference's, and it must be at least 1.0 at tt and ss.
+
+| Cell         | Corner | Least charge (fC), node and state | Kit reference, least (fC)          | Ratio | Equal-delay inverter chain (fC) |
+|--------------|--------|-----------------------------------|------------------------------------|-------|---------------------------------|
+| dh_stbuf_1   | tt     | 12.2, n1, A = 0                   | sg13g2_dlygate4sd1_1, 11.3         | 1.075 | 18.0 (4 stages)                 |
+| dh_stbuf_1   | ss     | 8.94, n1, A = 0                   | sg13g2_dlygate4sd1_1, 8.32         | 1.065 | 12.5                            |
+| dh_stdly2_1  | tt     | 11.5, pmid2, A = 1                | sg13g2_dlygate4sd3_1, 8.94         | 1.275 | 18.0 (16 stages)                |
+| dh_stdly2_1  | ss     | 7.81, pmid2, A = 1                | sg13g2_dlygate4sd3_1, 6.76         | 1.144 | 12.5                            |
+| dh_pdly2_1   | tt     | 11.9, sel, A = 0, S = 1           | sd2_1 (S = 0) 11.4, sd3_1 (S = 1) 8.94 | 1.241 | 18.0 (10 and 16 stages)     |
+| dh_pdly2_1   | ss     | 9.43, sel, A = 0, S = 1           | sd2_1 (S = 0) 8.39, sd3_1 (S = 1) 6.76 | 1.264 | 12.5                        |
+| dh_stnand2_1 | tt     | 5.65, n2, A = 0, B = 1            | sg13g2_nand2_1, 5.26               | 1.065 | 18.0 (9 stages)                 |
+| dh_stnand2_1 | ss     | 4.05, n2, A = 1, B = 1            | sg13g2_nand2_1, 3.67               | 1.094 | 12.5                            |
+
+Every cell is at least as hard to upset as the kit cell it replaces, and
+none reaches the equal-delay chain of sg13g2_inv_1, whose figure is printed
+as a stretch goal. The least charge always lies in the output stage or on
+the node that drives it. dh_pdly2_1's pass gates and dh_stnand2_1's P devices were
+widened for these figures (doc/cells.rst, Sections 3 and 4), which took the
+cells from 26 to 28 and from 8 to 12 sites.
 
 ## 2. Hold-fix block
 
@@ -120,23 +150,28 @@ dont_touch and inserts no hold buffers of its own. signoff's `routed` check
 runs DRC and LVS on the routed GDS. OpenSTA then reports each path's hold
 slack with its SPEF at tt, ss and ff, and again on a copy of the netlist in
 which every dehyst cell is a wire. doc/holdfix.rst gives the whole table.
-Table 5 gives the least slack of each path over the three corners, with the
-corner that sets it, from the CI run of commit 4b2c109.
+Table 6 gives the least slack of each path over the three corners, with the
+corner that sets it, from the clean-clone CI run of commit ec9b043.
 
 | Path to register D         | Cell            | Least slack with the cell (ns) | Least slack with a wire (ns) |
 |----------------------------|-----------------|--------------------------------|------------------------------|
-| d_stbuf to reg_stbuf/D     | dh_stbuf_1      | 0.0066 (ss)                    | -0.1749 (ss)                 |
-| d_stdly2 to reg_stdly2/D   | dh_stdly2_1     | 0.2065 (ff)                    | -0.1763 (ss)                 |
-| d_pdly2 to reg_pdly2/D     | dh_pdly2_1      | 0.0989 (ff)                    | -0.1759 (ss)                 |
-| d_stnand2 to reg_stnand2/D | dh_stnand2_1    | 0.0407 (ff)                    | -0.1756 (ss)                 |
-| d_direct to reg_direct/D   | none, reference | -0.1752 (ss)                   | -0.1752 (ss)                 |
+| d_stbuf to reg_stbuf/D     | dh_stbuf_1      | -0.0091 (ss)                   | -0.1765 (ss)                 |
+| d_stdly2 to reg_stdly2/D   | dh_stdly2_1     | 0.2120 (ff)                    | -0.1766 (ss)                 |
+| d_pdly2 to reg_pdly2/D     | dh_pdly2_1      | 0.1063 (ff)                    | -0.1738 (ss)                 |
+| d_stnand2 to reg_stnand2/D | dh_stnand2_1    | 0.0056 (ss)                    | -0.1741 (ss)                 |
+| d_direct to reg_direct/D   | none, reference | -0.1755 (ss)                   | -0.1755 (ss)                 |
 
 In the same run the block held 13 cells (five registers, the four dehyst
-cells, three clock buffers and a clock inverter) in 415.5 um2 of a
-100 x 100 um core, 4.4 % of it, and the flow took 76 s on 8 cores. The
+cells, three clock buffers and a clock inverter) in 426 um2 of a
+100 x 100 um core, 4.5 % of it, and the flow took 79 s on 8 cores. The
 router reported no DRC violation and the antenna check, which reads the
-LEF antenna areas, no violation. dh_stbuf_1 clears hold by only 6.6 ps at
-ss, because it is a buffer rather than a delay cell.
+LEF antenna areas, no violation. dh_stbuf_1 does not fix its path at ss:
+the buffer covers all but 9.1 ps of the hold violation, because it is a
+buffer rather than a delay cell. Its path cleared hold by 6.6 ps at ss
+before dh_pdly2_1 and dh_stnand2_1 were widened. The wider cells moved the
+placement, and the path with its buffer lost 15.7 ps of slack, 1.6 ps of it
+from the path without the buffer. A path that needs more delay than a buffer
+takes a delay cell.
 
 ## 3. Building
 
