@@ -107,8 +107,11 @@ work started.
      - Only internal nodes are hit, with 10 log steps from a bracket and a
        2 ps maximum step. Kit gates run once per corner, identical stages
        once, every node at tt and the three weakest nodes at ss.
-     - CI stage times in the build log
-     - open, step 5
+     - CI stage times in the build log. In the clean-clone CI run of
+       commit ec9b043 the injection benches of four cells took 1565 s of
+       bench time at tt and ss, inside a signoff run of 795 s on eight cores.
+     - covered for four cells. Kit gates and the chain are hit in every
+       cell's run (DR21), and every node is hit at ss too (DR19).
    * - DR8
      - high
      - signoff run overran its budget. Injection ran twice, fault builds
@@ -119,8 +122,8 @@ work started.
      - the stage times that .ci/run prints (install, unit tests, build,
        signoff run) and the time of ``signoff run --only abutment``, which
        batches its junctions into one DRC run
-     - measured in steps 1 and 2, open until the injection bench exists
-       (step 5)
+     - measured. The signoff run with the injection benches took 795 s of a
+       CI run of about 18 minutes (commit ec9b043, eight cores).
    * - DR9
      - medium
      - With the output node counted, every cell's least critical charge ties
@@ -610,8 +613,9 @@ rows. A fresh review of these changes filed the five findings of Table 7.
        ports, so no node is hit.
      - Every internal node of the cell is hit at tt and ss. Reduced node
        sets serve only the comparison circuits.
-     - the qcrit rows at ss
-     - open, injection testbench (step 5), on signoff/pending
+     - the qcrit rows at ss, met for the four cells in the clean-clone CI
+       run of commit ec9b043
+     - covered
    * - DR20
      - medium
      - dh_stinv_1's reference sg13g2_inv_1 has no internal node, so its
@@ -628,8 +632,10 @@ rows. A fresh review of these changes filed the five findings of Table 7.
        hysteresis rows.
      - The chain is hit only at its last internal node, the kit reference at
        each internal node, and each bisection runs in one ngspice process.
-     - the injection stage time in CI
-     - open, injection testbench (step 5)
+     - the injection time line of every bench table. In the clean-clone CI
+       run of commit ec9b043 the four cells took 93 to 412 s a bench and
+       1565 s in all
+     - covered for four cells, open for twelve (I1)
 
 
 8. Corner, mismatch and rule-draw findings

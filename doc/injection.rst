@@ -117,7 +117,46 @@ CDL (dehyst/layout/spacing.py). One pair of dh_stbuf_1 is worked by hand from
 the GDS coordinates in tests/test_spacing.py.
 
 
-5. Sizing of the last Schmitt stage
+5. Results
+==========
+
+Table 1 gives each cell's least charge beside its comparison circuits, from
+the benches inj_CELL of the sign-off run in the clean-clone CI run of
+commit ec9b043 (2026-12-20), with the time that each bench took. signoff
+ran the benches one process each, beside the hysteresis benches, on eight
+cores.
+
+.. table:: Table 1. Least critical charge in fC, node and state.
+
+   ============  ======  ===================  ===========================  ============  =====  ==========
+   Cell          Corner  Cell                 Kit reference                Chain         Ratio  Time (s)
+   ============  ======  ===================  ===========================  ============  =====  ==========
+   dh_stbuf_1    tt      12.2 n1 A=0          sd1_1 11.3 net1 A=0          4 inv, 18.0   1.075  93
+   dh_stbuf_1    ss      8.94 n1 A=0          sd1_1 8.32 net1 A=0          4 inv, 12.5   1.065  100
+   dh_stdly2_1   tt      11.5 pmid2 A=1       sd3_1 8.94 net3 A=0          16 inv, 18.0  1.275  140
+   dh_stdly2_1   ss      7.81 pmid2 A=1       sd3_1 6.76 net3 A=0          16 inv, 12.5  1.144  158
+   dh_pdly2_1    tt      11.9 sel A=0 S=1     sd2_1 11.4, sd3_1 8.94       10, 16 inv    1.241  321
+   dh_pdly2_1    ss      9.43 sel A=0 S=1     sd2_1 8.39, sd3_1 6.76       10, 16 inv    1.264  412
+   dh_stnand2_1  tt      5.65 n2 A=0 B=1      nand2_1 5.26 net1 A=1 B=0    9 inv, 18.0   1.065  169
+   dh_stnand2_1  ss      4.05 n2 A=1 B=1      nand2_1 3.67 net1 A=1 B=0    9 inv, 12.5   1.094  172
+   ============  ======  ===================  ===========================  ============  =====  ==========
+
+The kit cells are named without their sg13g2\_ and sg13g2_dlygate4 prefixes.
+dh_pdly2_1 is compared with sg13g2_dlygate4sd2_1 while S is low (delay
+336 ps at tt) and with sg13g2_dlygate4sd3_1 while S is high (474 ps), and
+its ratio is set by S low. The nearest delay gate of dh_stnand2_1 is
+sg13g2_dlygate4sd2_1, whose least charge is 11.4 fC at tt and 8.39 fC at
+ss. The cell benches took 1565 s in all, the longest 412 s.
+
+In the same run the self-test gave 1.2 fC at tt and 1.08 fC at ss for the
+lone capacitor (charge_ratio 1.0021 and 0.9995) and passed its three sense
+cases at both corners. The direct runs of ``make injcheck`` bisected n1 of
+dh_stbuf_1 with A low at 12.24 fC. At 0.9 times it (11.02 fC) the output
+moved 33.6 mV, within the 120 mV limit, and at 1.1 times it (13.47 fC) it
+moved 362.4 mV.
+
+
+6. Sizing of the last Schmitt stage
 ===================================
 
 The least charge of a buffer is set by the output of its Schmitt stage, and
@@ -126,10 +165,10 @@ were drawn beside each of dh_stbuf_1 and dh_stdly2_1, passed the kit DRC and
 LVS, and were run through this bench and the hysteresis bench. The variants
 are kept on the branch sizing (commits bd4eb97 and 3a0ea2a for dh_stbuf_1,
 c0c5be0 and fa40d7d for dh_stdly2_1) and were run with the bench of commit
-8979600, whose ratios are the geometric means of the brackets. Table 1 gives
+8979600, whose ratios are the geometric means of the brackets. Table 2 gives
 the results.
 
-.. table:: Table 1. Sizings of the last Schmitt stage (tt / ss).
+.. table:: Table 2. Sizings of the last Schmitt stage (tt / ss).
 
    ============  ===================================  =====  ===========  ===============  ===============  ===============  ==========
    Cell          Sizing                               Sites  Delay (ps)   Least (fC)       kit_ratio        chain_ratio      Margin (mV)
@@ -156,3 +195,7 @@ rail, from 1.20 V to 1.32 V, rather than towards the other level. The
 specification counts an excursion either way, and the kit gates are judged
 the same way. In the same runs the least charge that moves X towards the
 other level was about 18.8 fC at tt, at n1 with A low.
+
+dh_pdly2_1 and dh_stnand2_1 missed their kit references as first drawn
+(ratios 0.80 and 0.59 at tt) and were resized, as doc/cells.rst describes in
+Sections 4 and 3.
