@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dehyst.sim.runner import models_folder
+
 CONFIG = Path("signoff/dehyst.toml")
 
 # model libraries of the kit, by corner key
@@ -94,3 +96,26 @@ def signoff_corner(environ=None):
         raise CornerError(f"not inside a signoff bench: {error.args[0]} is not set") from None
     except ValueError as error:
         raise CornerError(f"signoff corner is garbled: {error}") from None
+
+
+def bench_setup(name, default_folder, folder=None, environ=None):
+    """Corner, model header and run folder of a bench run.
+
+    A named corner of the configuration gets its own header in a folder under
+    build/. Without a name the run is signoff's, which hands over both.
+    """
+    environ = os.environ if environ is None else environ
+    if name:
+        corners = read_corners()
+        if name not in corners:
+            raise CornerError(f"no corner {name} in the configuration")
+        corner = corners[name]
+        folder = Path(folder or default_folder.format(corner=corner.name))
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "corner.spice"
+        header.write_text(corner.header(models_folder()))
+        return corner, header, folder
+    corner = signoff_corner(environ)
+    if "SIGNOFF_HEADER" not in environ or not (folder or "SIGNOFF_DIR" in environ):
+        raise CornerError("not inside a signoff bench: SIGNOFF_HEADER or SIGNOFF_DIR is not set")
+    return corner, Path(environ["SIGNOFF_HEADER"]), Path(folder or environ["SIGNOFF_DIR"])

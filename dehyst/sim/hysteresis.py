@@ -10,9 +10,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dehyst.layout.generator import load_cell
-from dehyst.sim.corners import CornerError, read_corners, signoff_corner
+from dehyst.sim.corners import CornerError, bench_setup
 from dehyst.sim.logic import Function, LogicError
-from dehyst.sim.runner import SimError, models_folder, read_table, run, subckt_ports
+from dehyst.sim.runner import SimError, read_table, run, subckt_ports
 
 STEP = 0.001                    # V, DC sweep step
 START_BAND = 0.1                # share of VDD a settled output may sit from its rail
@@ -265,19 +265,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder; default: $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     try:
-        if args.corner:
-            corners = read_corners()
-            if args.corner not in corners:
-                raise CornerError(f"no corner {args.corner} in the configuration")
-            corner = corners[args.corner]
-            folder = Path(args.dir or f"build/hyst/{corner.name}/{args.cell}")
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "corner.spice"
-            header.write_text(corner.header(models_folder()))
-        else:
-            corner = signoff_corner()
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
+        corner, header, folder = bench_setup(args.corner, f"build/hyst/{{corner}}/{args.cell}", args.dir)
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise HysteresisError("no netlist: give --netlist or run inside signoff")

@@ -15,9 +15,9 @@ from pathlib import Path
 from dehyst.layout.generator import load_cell
 from dehyst.layout.spacing import SpacingError, nearest as nearest_net, spacings
 from dehyst.sim.characterise import full_ramp
-from dehyst.sim.corners import CornerError, read_corners, signoff_corner
+from dehyst.sim.corners import CornerError, bench_setup
 from dehyst.sim.logic import Function, LogicError
-from dehyst.sim.runner import SimError, models_folder, run
+from dehyst.sim.runner import SimError, run
 from dehyst.views.verilog import LOAD_PF, SLEW_NS
 
 RISE         = 5e-12            # s, pulse rise time constant
@@ -1156,21 +1156,8 @@ def main(argv=None):
     parser.add_argument("--state", nargs="*", default=[], help="PIN=VALUE of every input, with --check")
     args = parser.parse_args(argv)
     try:
-        if args.corner:
-            corners = read_corners()
-            if args.corner not in corners:
-                raise CornerError(f"no corner {args.corner} in the configuration")
-            corner = corners[args.corner]
-            folder = Path(args.dir or f"build/inj/{corner.name}/{args.cell}{'_selftest' if args.selftest else ''}")
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "corner.spice"
-            header.write_text(corner.header(models_folder()))
-        else:
-            corner = signoff_corner()
-            if "SIGNOFF_HEADER" not in os.environ or not (args.dir or "SIGNOFF_DIR" in os.environ):
-                raise CornerError("not inside a signoff bench: SIGNOFF_HEADER or SIGNOFF_DIR is not set")
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
+        suffix = "_selftest" if args.selftest else ""
+        corner, header, folder = bench_setup(args.corner, f"build/inj/{{corner}}/{args.cell}{suffix}", args.dir)
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise InjectionError("no netlist: give --netlist or run inside signoff")
