@@ -16,10 +16,12 @@ dh_stbuf_1, with F1) are built, and so is step 3 (the generator in parts
 with the kit's drawing techniques, dh_stbuf_1 in 8 sites, dh_stdly2_1, and
 dh_pdly2_1 and dh_stnand2_1 with F2). The margin rows then gained the
 kit's process corners over the supply and temperature box and under mismatch,
-and the cells were repaired to hold them (Sections 7 and 8). Step 4 adds the
-hold-fix block and the fast corner, step 5 the injection
-testbench with F4 and the datasheets, step 6 the theory and IPDR studies with
-dh_adjbuf_1, and step 7 the second-release cells.
+and the cells were repaired to hold them (Sections 7 and 8). Step 4 added the
+hold-fix block and the fast corner, and step 5 the injection testbench with
+F4, after which dh_pdly2_1 and dh_stnand2_1 were resized to be at least as
+hard to upset as their kit references (Section 9). The flow's own hold
+repair, the datasheets, the theory and IPDR studies with dh_adjbuf_1, and
+the second-release cells follow.
 
 
 1. Findings of the plan's design review
