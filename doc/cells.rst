@@ -267,6 +267,34 @@ sg13g2_dlygate4sd3_1, the reference with S high. The output inverter's N
 fingers were widened with the pass gates, which holds sel low harder with A
 high and speeds the falling output.
 
+Table 4a compares the sizings that were tried, as the ratio of the cell's
+least critical charge to its kit reference's from the injection bench (the
+geometric means of the brackets, runs of 2026-12-20 on the branch that
+resized the cell). Only the first and the last rows were drawn and
+extracted. The others scaled device widths in the extracted netlist of the
+first and hit sel alone, and the chosen sizing's scaled probe came within
+3 % of its extracted figure. A dash marks a sizing whose layout was not
+worked out, and a single ratio one that was run at tt only.
+
+.. table:: Table 4a. Sizings of dh_pdly2_1 (ratio at tt / ss, delays at tt with S low / high).
+
+   ==============================================================  =====  ===========  ===========
+   Sizing                                                          Sites  Ratio        Delay (ps)
+   ==============================================================  =====  ===========  ===========
+   first sizing (pass gates 0.56 / 0.42, output N 2 x 0.37)        26     0.80/0.835   329.0/454.1
+   pass gates 0.84 / 0.58, output N 2 x 0.58                       26     1.009/1.066  326.8/456.7
+   output inverter 2 x 1.12 / 2 x 0.74                             -      0.91         319.6/445.2
+   every Schmitt device 1.5 x                                      -      0.85         285.4/416.7
+   both pass gates with two P fingers                              29     1.27/1.30    342.3/479.4
+   as drawn (pass gate of n1 with two P fingers)                   28     1.252/1.275  336.1/474.0
+   ==============================================================  =====  ===========  ===========
+
+A wider Schmitt stage does not fit the row heights that the gap wiring
+leaves, and it helps little, because sel is held through the pass gate, not
+by the stage. A Schmitt output stage in place of the output inverter gave
+1.39 at tt only because its extra delay of about 150 ps moved both settings
+to sg13g2_dlygate4sd3_1; against sg13g2_dlygate4sd2_1 it gave 1.10.
+
 4.1 Layout
 ----------
 
