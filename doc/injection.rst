@@ -21,10 +21,10 @@ drives the inverter to the second stage and is selected with S low, so
 every net of the four cells is hit. The strike is a double-exponential
 current (ngspice EXP source with both delays equal, 5 ps rise and 50 ps fall
 time constants), so an amplitude I carries the charge I x 45 ps. The peak
-current is about 0.70 I. A net that carries only p+
-diffusion is raised, a net with only n+ diffusion is lowered, and a net with
-both is pushed towards the rail it does not rest at, as read from an
-operating point of the state. A net with no diffusion is listed and not hit.
+current is about 0.70 I. A net that carries only p+ diffusion is raised, a
+net with only n+ diffusion is lowered, and a net with both is pushed towards
+the rail it does not rest at, as read from an operating point of the state.
+A net with no diffusion is listed and not hit.
 
 The output drives the D input of a kit sg13g2_dfrbp_1 (clock low, reset
 high). The flip-flop, the kit references and the inverters of the chain are
@@ -38,8 +38,10 @@ Each net and state is searched in one ngspice process. The top of the range
 charge does not upset reads "> 1000 fC" and one that the bottom charge upsets
 reads "< 0.1 fC". Otherwise ten log-scale halvings follow, which leave a
 bracket of 0.9 %, and the critical charge is its geometric mean. Every
-transient takes a largest step of 2 ps. The bench checks the record of every
-run. The output must rest at its operating point before the pulse, each
+transient takes a largest step of 2 ps. ngspice decides each step from its
+exact excursion and prints the decision with the levels, which confirm it
+wherever they lie clear of the limit by more than their rounding (10 uV).
+The bench checks the record of every run. The output must rest at its operating point before the pulse, each
 charge must be the one that the search asks for, and a run that leaves the
 output within the limit must end with every internal net that drives a gate
 back within 5 % of VDD of its resting level, so that no disturbance is still
