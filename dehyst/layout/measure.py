@@ -24,6 +24,16 @@ def read_cell(gds, cell_name):
     return layout, cell
 
 
+def drawn_layer(extraction, layout, cell, layers, key, required=True):
+    """Layer of a KLayout extraction from the cell's drawn shapes, empty where an optional layer is not drawn."""
+    index = layout.find_layer(*layers[key])
+    if index is None:
+        if required:
+            raise MeasureError(f"{cell.name} has no {key} layer ({layers[key][0]}/{layers[key][1]})")
+        return extraction.make_layer(key)
+    return extraction.make_layer(index, key)
+
+
 def shapes_on(gds, cell_name, layer):
     """Merged shapes of one layer in a cell, in a 1 nm grid."""
     layout, cell = read_cell(gds, cell_name)

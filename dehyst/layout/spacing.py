@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from dehyst.layout.measure import DBU, MeasureError, least_separation, read_cell
+from dehyst.layout.measure import DBU, MeasureError, drawn_layer, least_separation, read_cell
 from dehyst.layout.rules import RuleError, read_layers
 
 NMOS = "sg13_lv_nmos"
@@ -100,12 +100,10 @@ def extract(layout, cell, layers):
     extraction = db.LayoutVsSchematic(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(key, required=True):
-        index = layout.find_layer(*layers[key])
-        if index is None:
-            if required:
-                raise SpacingError(f"{cell.name} has no {key} layer ({layers[key][0]}/{layers[key][1]})")
-            return extraction.make_layer(key)
-        return extraction.make_layer(index, key)
+        try:
+            return drawn_layer(extraction, layout, cell, layers, key, required)
+        except MeasureError as error:
+            raise SpacingError(str(error)) from None
 
     active = layer("Activ")
     poly = layer("GatPoly")

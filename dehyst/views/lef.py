@@ -10,7 +10,7 @@ import klayout.db as db
 
 from dehyst.layout.cell import RAILS
 from dehyst.layout.generator import load_cell
-from dehyst.layout.measure import MeasureError, read_cell
+from dehyst.layout.measure import MeasureError, drawn_layer, read_cell
 from dehyst.layout.rules import read_layers
 from dehyst.layout.template import SITE_NAME
 
@@ -51,12 +51,10 @@ def antenna_areas(layout, cell, layers, labels):
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(key, required=True):
-        index = layout.find_layer(*layers[key])
-        if index is None:
-            if required:
-                raise LefError(f"{cell.name} has no {key} layer ({layers[key][0]}/{layers[key][1]})")
-            return extraction.make_layer(key)
-        return extraction.make_layer(index, key)
+        try:
+            return drawn_layer(extraction, layout, cell, layers, key, required)
+        except MeasureError as error:
+            raise LefError(str(error)) from None
 
     active = layer("Activ")
     poly = layer("GatPoly")
