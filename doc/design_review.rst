@@ -19,9 +19,9 @@ kit's process corners over the supply and temperature box and under mismatch,
 and the cells were repaired to hold them (Sections 7 and 8). Step 4 added the
 hold-fix block and the fast corner, and step 5 the injection testbench with
 F4, after which dh_pdly2_1 and dh_stnand2_1 were resized to be at least as
-hard to upset as their kit references (Section 9). The flow's own hold
-repair, the datasheets, the theory and IPDR studies with dh_adjbuf_1, and
-the second-release cells follow.
+hard to upset as their kit references at tt and ss (Section 9). The flow's
+own hold repair, the datasheets, the theory and IPDR studies with
+dh_adjbuf_1, and the second-release cells follow.
 
 
 1. Findings of the plan's design review

@@ -131,12 +131,14 @@ the reference's, and it must be at least 1.0 at tt and ss.
 | dh_stnand2_1 | tt     | 5.65, n2, A = 0, B = 1            | sg13g2_nand2_1, 5.26               | 1.065 | 18.0 (9 stages)                 |
 | dh_stnand2_1 | ss     | 4.05, n2, A = 1, B = 1            | sg13g2_nand2_1, 3.67               | 1.094 | 12.5                            |
 
-Every cell is at least as hard to upset as the kit cell it replaces, and
-none reaches the equal-delay chain of sg13g2_inv_1, whose figure is printed
-as a stretch goal. The least charge always lies in the output stage or on
-the node that drives it. dh_pdly2_1's pass gates and dh_stnand2_1's P devices were
-widened for these figures (doc/cells.rst, Sections 3 and 4), which took the
-cells from 26 to 28 and from 8 to 12 sites.
+At tt and ss every cell is at least as hard to upset as the kit cell it
+replaces. At ff and sf dh_stnand2_1 fails this, because it is easier to
+upset there than sg13g2_nand2_1. No cell reaches the equal-delay chain of
+sg13g2_inv_1, whose figure is printed as a stretch goal. The least charge
+always lies in the output stage or on the node that drives it. dh_pdly2_1's
+pass gates and dh_stnand2_1's P devices were widened for these figures
+(doc/cells.rst, Sections 3 and 4), which took the cells from 26 to 28 and
+from 8 to 12 sites.
 
 ## 2. Hold-fix block
 
